@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Run the whole chain at the typical corner and print gain and phase per code
 all: logic
 	signoff sim signoff/gainstep.toml chain --corner tt
+	@grep '^code' build/signoff/gainstep.sim.chain/spec/chain/tt/post.log
 
 logic:
 	$(MAKE) -C logic

@@ -1,6 +1,6 @@
 * gainstep bias
 
-.subckt bias vdd vss nbias pbleed_ota pbleed_rep
+.subckt bias vdd vss nbias ntail_stage1 ntail_stage2 pbleed_ota pbleed_rep
 
 * beta multiplier, K = 4
 xcore_narrow core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ one input-pair unit
@@ -34,6 +34,31 @@ xstart_r6 start_3 start_drain vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * tail reference
 xnbias_source nbias core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ tail unit
+
+* stage-1 tail reference, one tail unit over 5 Ru
+xntail_stage1_source ntail_stage1 core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xntail_stage1_diode ntail_stage1 ntail_stage1 ntail_stage1_r vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.12 $ tail unit
+xntail_stage1_r1 ntail_stage1_r ntail_stage1_r_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage1_r2 ntail_stage1_r_1 ntail_stage1_r_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage1_r3 ntail_stage1_r_2 ntail_stage1_r_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage1_r4 ntail_stage1_r_3 ntail_stage1_r_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage1_r5 ntail_stage1_r_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* The resistor under the diode leaves this line at high impedance. Without a
+* bypass, HD3 at ss 125 C is about 0.6 dB worse.
+xntail_stage1_bypass ntail_stage1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
+
+* stage-2 tail reference, one tail unit over 8 Ru
+xntail_stage2_source ntail_stage2 core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xntail_stage2_diode ntail_stage2 ntail_stage2 ntail_stage2_r vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.12 $ tail unit
+xntail_stage2_r1 ntail_stage2_r ntail_stage2_r_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r2 ntail_stage2_r_1 ntail_stage2_r_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r3 ntail_stage2_r_2 ntail_stage2_r_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r4 ntail_stage2_r_3 ntail_stage2_r_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r5 ntail_stage2_r_4 ntail_stage2_r_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r6 ntail_stage2_r_5 ntail_stage2_r_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r7 ntail_stage2_r_6 ntail_stage2_r_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r8 ntail_stage2_r_7 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_bypass ntail_stage2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
 * divider, 72 Ru: rep_ref = 0.78 vdd, rep_gate = 0.61 vdd
 xdivider1 vdd divider_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -110,10 +135,15 @@ xdivider71 divider_70 divider_71 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider72 divider_71 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * load replica, R_rep = 40 Ru
-xrep_tail rep_source nbias vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ tail unit
+xrep_tail rep_source ntail_stage1 rep_tail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.12 $ stage-1 tail unit with its 5 Ru
+xrep_tail_r1 rep_tail rep_tail_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrep_tail_r2 rep_tail_1 rep_tail_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrep_tail_r3 rep_tail_2 rep_tail_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrep_tail_r4 rep_tail_3 rep_tail_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrep_tail_r5 rep_tail_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_pair rep_drain rep_gate rep_source rep_source sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ input-pair unit, isolated p-well
 Cwell_rep rep_source vdd 21f $ estimated island to deep n-well junction, 61 um2
-xrep_bleed rep_drain pbleed_rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ bleed unit, Vdsat 0.19 V at ss 125 C
+xrep_bleed rep_drain pbleed_rep vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.87 ps=49.68 $ bleed unit, Vdsat 0.18 V at ss 125 C
 xrep_load1 vdd rep_load_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_load2 rep_load_1 rep_load_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_load3 rep_load_2 rep_load_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -173,5 +203,7 @@ xota_comp pbleed_ota vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3.2 pF
 * estimated wire loads
 Cwire_pbleed_rep pbleed_rep vss 50f $ estimated wire load
 Cwire_nbias nbias vss 50f $ estimated wire load
+Cwire_ntail_stage1 ntail_stage1 vss 50f $ estimated wire load
+Cwire_ntail_stage2 ntail_stage2 vss 50f $ estimated wire load
 Cwire_rep_drain rep_drain vss 10f $ estimated wire load
 .ends bias

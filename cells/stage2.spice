@@ -1,6 +1,6 @@
 * gainstep stage 2
 
-.subckt stage2 vdd vss in_p in_n out_p out_n nbias pbleed fine2
+.subckt stage2 vdd vss in_p in_n out_p out_n ntail_stage2 pbleed fine2
 
 * input pair, 40 bias units per side, each side in its own p-well island
 xpair_p out_p in_p src_p src_p sky130_fd_pr__nfet_01v8 w=576 l=0.5 nf=160 ad=167 as=167 pd=670 ps=670 $ 40 units of 14.4/0.5
@@ -9,21 +9,41 @@ Cwell_p src_p vdd 380f $ estimated island to deep n-well junction, 1100 um2
 Cwell_n src_n vdd 380f $ estimated island to deep n-well junction, 1100 um2
 
 * tails
-xtail_p src_p nbias vss vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650 $ 40 tail units, 0.8 mA
-xtail_n src_n nbias vss vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650 $ 40 tail units, 0.8 mA
+* 8 Ru under each tail unit drop 0.2 V at ss 125 C. The resistor rather than
+* the channel then sets the tail noise, a thirteenth of a plain tail's noise
+* power. With 10 Ru the tails near their saturation edge at the negative swing
+* peak and HD3 at ss 125 C worsens.
+xtail_p src_p ntail_stage2 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650 $ 40 tail units, 0.8 mA
+xtail_n src_n ntail_stage2 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
+* source resistors, Ru/5 per side
+xtail_rp1 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rp2 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rp3 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rp4 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rp5 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rn1 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rn2 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rn3 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rn4 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtail_rn5 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * Loads of RD2 = 1 Ru = R_rep/40. The tail and bleed noise currents reach the
 * output through RD2 undivided, so stage 2 runs at twice the stage-1 current per RD.
 xload_p vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xload_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=1 nf=80 ad=186 as=186 pd=720 ps=720 $ 40 bleed units of 16/1
-xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=1 nf=80 ad=186 as=186 pd=720 ps=720 $ 40 bleed units of 16/1
+xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=1.5 nf=80 ad=278 as=278 pd=1080 ps=1080 $ 40 bleed units of 24/1.5
+xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=1.5 nf=80 ad=278 as=278 pd=1080 ps=1080 $ 40 bleed units of 24/1.5
 
-* base degeneration, 2 Ru + Ru/2
+* base degeneration, 2 Ru + Ru/2.5
+* Plain tails shunt each source with about 16 Ru of output resistance and the
+* resistor tails do not, so the base is 2.4 Ru in place of 2.5 Ru. This keeps
+* the code-0 gain and the fine2 step of the plain-tail design.
 xbase_1 src_p base_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xbase_2 base_1 base_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xbase_3 base_2 src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xbase_4 base_2 src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xbase_5 base_2 base_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xbase_6 base_3 src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * fine step, halves of 2 Ru + Ru/2
 xstep_p1 src_p step_p1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gainstep was reviewed before any circuit was drawn, by reading the specification and the plan and working concrete cases through them. A second review of the plan added the cases S1 to S4. Each case that held is listed below with the fix that was made and the row, run or planted fault that covers it. Severity is serious where a row of the specification would be missed on every die, and moderate where a row would be missed at some corners or where a fault would pass unseen.
+The plan of gainstep was reviewed before any circuit was drawn, by reading the specification and the plan and working concrete cases through them. A second review of the plan added the cases S1 to S4. Case N1 was not found by a review but in the first simulations of the whole chain, and it changed the architecture. Each case that held is listed below with the fix that was made and the row, run or planted fault that covers it. Severity is serious where a row of the specification would be missed on every die, and moderate where a row would be missed at some corners or where a fault would pass unseen.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,8 @@ The plan of gainstep was reviewed before any circuit was drawn, by reading the s
      - serious
      - Each side of the pair is drawn in its own p-well island inside one deep n-well, and each island is modelled by its estimated junction capacitance to the deep n-well.
      - The stage-1 layout, not yet drawn, and its LVS.
+   * - N1
+     - Each stage side has its own tail, so the noise current of every tail and bleed source reaches the output through RD undivided. Noise at code 31 came to 10.5 nV/rtHz at tt with the planned stage 2 and 11.1 nV/rtHz at ss_hot with stage 2 doubled.
+     - serious
+     - Stage 2 carries 40 units per side with RD2 = 1 Ru. Every tail has a res_high_po source resistor (5 Ru a unit in stage 1, 8 Ru in stage 2) and each stage takes its tail gate from its own reference line in the bias block. The bleed units are 24/1.5.
+     - noise row at every corner, and hd3 and hd3_common_mode for the tail headroom.
