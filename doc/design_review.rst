@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of gainstep was reviewed before any circuit was drawn, by reading the specification and the plan and working concrete cases through them. A second review of the plan added the cases S1 to S4. Case N1 was not found by a review but in the first simulations of the whole chain, and it changed the architecture. Each case that held is listed below with the fix that was made and the row, run or planted fault that covers it. Severity is serious where a row of the specification would be missed on every die, and moderate where a row would be missed at some corners or where a fault would pass unseen.
+The gainstep architecture was reviewed before any circuit was drawn, by reading the specification and the architecture and working concrete cases through them. A second review of the architecture added the cases S1 to S4. Case N1 was not found by a review but in the first simulations of the whole chain, and it changed the architecture. Each case that held is listed below with the fix that was made and the row, run or planted fault that covers it. Severity is serious where a row of the specification would be missed on every die, and moderate where a row would be missed at some corners or where a fault would pass unseen.
 
 .. list-table::
    :header-rows: 1

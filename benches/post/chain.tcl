@@ -1,6 +1,7 @@
 # Chain gain and steps per code
 
 source [file join [file dirname [file normalize [info script]]] dft.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 # Steps counted in steps_ok, and the nominal end gains, in dB and degrees
 set step_low 0.45
@@ -14,45 +15,13 @@ proc fail {message} {
     exit 1
 }
 
-# Read the timing that the deck wrote beside its data
-proc read_setup {path} {
-    if {![file readable $path]} {
-        fail "no setup file $path"
-    }
-    set channel [open $path r]
-    set setup [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $::dft::number [lindex $fields 1]]} {
-            close $channel
-            fail "$path: cannot read '$line'"
-        }
-        dict set setup {*}$fields
-    }
-    close $channel
-    foreach name {frequency start dwell settle codes core_min} {
-        if {![dict exists $setup $name]} {
-            fail "$path: no $name"
-        }
-    }
-    return $setup
+# Locate the run folder and read the timing that the deck wrote there
+if {[catch {::run::folder $argv} folder]} {
+    fail $folder
 }
-
-# Locate the run folder
-if {[llength $argv] > 1} {
-    fail "usage: tclsh chain.tcl ?FOLDER?"
-} elseif {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    fail "give the run folder or set SIGNOFF_DIR"
+if {[catch {::run::read_setup [file join $folder chain_setup.txt] {frequency start dwell settle codes core_min}} setup]} {
+    fail $setup
 }
-
-set setup [read_setup [file join $folder chain_setup.txt]]
 foreach name {frequency start dwell settle core_min} {
     set $name [dict get $setup $name]
 }

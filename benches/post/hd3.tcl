@@ -1,6 +1,7 @@
 # Third harmonic from the hd3 bench
 
 source [file join [file dirname [file normalize [info script]]] dft.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 # Window of whole periods after the input settles
 set frequency 5e6
@@ -25,12 +26,8 @@ proc hd3_dbc {times values start stop frequency} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        fail "give the run folder or set SIGNOFF_DIR"
+    if {[catch {::run::folder $argv} folder]} {
+        fail $folder
     }
 
     # Read the output and take both bins

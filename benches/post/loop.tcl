@@ -1,5 +1,7 @@
 # Phase margin of the replica loop from the loop bench
 
+source [file join [file dirname [file normalize [info script]]] run.tcl]
+
 namespace eval ::loop {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
@@ -122,12 +124,8 @@ proc ::loop::margin {frequencies reals imaginaries} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        fail "give the run folder or set SIGNOFF_DIR"
+    if {[catch {::run::folder $argv} folder]} {
+        fail $folder
     }
 
     # Read the loop gain

@@ -1,6 +1,7 @@
 # Bias settling time from the startup bench
 
 source [file join [file dirname [file normalize [info script]]] dft.tcl]
+source [file join [file dirname [file normalize [info script]]] run.tcl]
 
 # Settling band and the largest start-up current left at the end, both
 # relative to the final core current
@@ -64,12 +65,8 @@ proc judge {times core start core_min} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        fail "give the run folder or set SIGNOFF_DIR"
+    if {[catch {::run::folder $argv} folder]} {
+        fail $folder
     }
 
     # Read the setup and the waveforms

@@ -1,6 +1,7 @@
 # Test-mode gain against normal-mode gain
 
-set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+source [file join [file dirname [file normalize [info script]]] run.tcl]
+
 set columns {code gain_mag gain_phase_deg short plus minus core_rb}
 
 proc fail {message} {
@@ -8,37 +9,9 @@ proc fail {message} {
     exit 1
 }
 
-# Read the name and value pairs that the deck wrote beside its data
-proc read_setup {path} {
-    global number
-    if {![file readable $path]} {
-        fail "no setup file $path"
-    }
-    set channel [open $path r]
-    set setup [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 1]]} {
-            close $channel
-            fail "$path: cannot read '$line'"
-        }
-        dict set setup {*}$fields
-    }
-    close $channel
-    foreach name {vdd k_inj core_min codes pins_plus pins_minus} {
-        if {![dict exists $setup $name]} {
-            fail "$path: no $name"
-        }
-    }
-    return $setup
-}
-
 # Read one row per code, each code exactly once
 proc read_data {path codes} {
-    global number columns
+    global columns
     if {![file readable $path]} {
         fail "no data file $path"
     }
@@ -58,7 +31,7 @@ proc read_data {path codes} {
             fail "$path: line $line_number has [llength $fields] fields, expected [llength $columns]"
         }
         foreach field $fields {
-            if {![regexp $number $field]} {
+            if {![regexp $::run::number $field]} {
                 fail "$path: line $line_number holds '$field', not a number"
             }
         }
@@ -78,18 +51,13 @@ proc read_data {path codes} {
     return $rows
 }
 
-# Locate the run folder
-if {[llength $argv] > 1} {
-    fail "usage: tclsh testmode.tcl ?FOLDER?"
-} elseif {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    fail "give the run folder or set SIGNOFF_DIR"
+# Locate the run folder and read the setup that the deck wrote there
+if {[catch {::run::folder $argv} folder]} {
+    fail $folder
 }
-
-set setup [read_setup [file join $folder testmode_setup.txt]]
+if {[catch {::run::read_setup [file join $folder testmode_setup.txt] {vdd k_inj core_min codes pins_plus pins_minus}} setup]} {
+    fail $setup
+}
 dict with setup {}
 set codes [expr {int($codes)}]
 if {$codes != 32 || $vdd <= 0 || $k_inj <= 0} {

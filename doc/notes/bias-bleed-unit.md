@@ -5,3 +5,5 @@ The bleed unit was first pfet_01v8 w=8 l=1 nf=2. In schematic operating points o
 The unit is now w=16 l=1 nf=2. Its saturation voltage is 0.135 V at tt, 0.10 V at ss -40 C, 0.19 V at ss 125 C and 0.10 V at ff -40 C, and 0.21 V at the crossing of ss, 125 C, 1.62 V and low resistors (20 uA). The replica and both stages must use the same unit, because the loop sets the stage bleed currents through a shared gate voltage.
 
 Note that the output resistance of the unit misses 50 times the replica load (2 Mohm) at every corner except the cold ones. With 0.36 V across it the unit measured 1.5 Mohm at tt and 0.78 Mohm at ss 125 C, which is 37 and 19 times the replica load. A longer unit helps little at that headroom (w=32 l=2 reached 2.7 and 1.2 Mohm) and quadruples the gate area on pbleed.
+
+The unit later became w=24 l=1.5 nf=2 at the same W/L, which lowers its gm and its noise (see the note on tail and bleed noise). Its saturation voltage is then 0.18 V at ss 125 C.

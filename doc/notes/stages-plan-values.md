@@ -1,8 +1,8 @@
-# Stage values that differ from the plan
+# Stage values that differ from the architecture
 
-The plan sized the stages from hand analysis. Simulation moved these values.
+The gainstep architecture (section Blocks) sized the stages from hand analysis. Simulation moved these values.
 
-| Item | Plan | Now | Why |
+| Item | Architecture | Now | Why |
 |---|---|---|---|
 | Resistor unit | 500 ohm | Ru, res_high_po 1.41 x 3.2 um, 1.015 kohm at tt | One unit for RB, loads, degeneration, replica and ladder keeps every gain a ratio of equal devices, contact heads included |
 | Stage-1 load RD1 | 1.125 kohm | 1 Ru | R_rep = 40 Ru, so the replica matches with a whole unit count |

@@ -1,8 +1,8 @@
 # Tail and bleed noise of the stages
 
-The first stage 2 followed the plan with 20 pair units, 20 tail units and a load RD2 of 2 Ru. At code 31 and tt the noise31 bench gave 10.5 nV/rtHz at the pins against the 9 nV/rtHz limit. The per-device breakdown of the same .noise run showed the two stage-2 tails as the largest term, 5.3 nV/rtHz each at the pins, with the stage-2 bleed sources next at 2.4 nV/rtHz each.
+The first stage 2 followed the gainstep architecture with 20 pair units, 20 tail units and a load RD2 of 2 Ru. At code 31 and tt the noise31 bench gave 10.5 nV/rtHz at the pins against the 9 nV/rtHz limit. The per-device breakdown of the same .noise run showed the two stage-2 tails as the largest term, 5.3 nV/rtHz each at the pins, with the stage-2 bleed sources next at 2.4 nV/rtHz each.
 
-Each side of a degenerated pair has its own tail, so the noise current of a tail enters its source node, flows through the input device of its own side (1/gm is far below the degeneration) and reaches the output through RD undivided. The same holds for the bleed current at the drain. The plan counted only the stage-1 tails.
+Each side of a degenerated pair has its own tail, so the noise current of a tail enters its source node, flows through the input device of its own side (1/gm is far below the degeneration) and reaches the output through RD undivided. The same holds for the bleed current at the drain. The noise budget in the gainstep architecture (section Budgets) counted only the stage-1 tails.
 
 The first fix doubled stage 2 to 40 units per side with RD2 = 1 Ru, since for a fixed gain and I·RD its output noise goes as one over the square root of its current. That gave 8.66 nV/rtHz at tt but 11.1 nV/rtHz at ss_hot (schematic, signoff run), where the tails of both stages were still the largest terms (4.8 and 3.6 nV/rtHz each).
 
