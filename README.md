@@ -5,7 +5,7 @@ gainstep is a 5-bit stepped-gain amplifier for the receive channel of an ultraso
 The gain is a ratio of res_high_po resistors. A constant-gm beta multiplier makes the transconductance of every input device the inverse of a poly resistor, so each degenerated stage gains gm·RD/(1+gm·Rs) with every term set by copies of one resistor unit. An R-2R ladder gives four 6.02 dB coarse steps, stage 1 adds three 0.75 dB steps by switching its degeneration, and stage 2 adds one 3 dB step. A load replica loop in the bias block sets the PMOS bleed current beside every load so that each stage output sits at 0.78·vdd at every corner. Each stage side has its own tail over a res_high_po source resistor, fed from its own reference line in the bias block, so that the tails add little noise.
 
 ```
-                        gainstep (SPICE, sky130A)        
+                        gainstep (SPICE, sky130A)
  in_p ─┬─[ladder, R-2R and tap TGs]─▶[stage 1]─▶[stage 2]─▶[buffer]─┬─▶ out_p, out_n (2 pF each)
  in_n ─┤   tap0..tap3                fine1_0..2  fine2              │
        └─[testmode: short, ±inject]                     output TGs ─┴─▶ test_p, test_n
