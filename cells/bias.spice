@@ -37,7 +37,7 @@ xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 a
 
 * stage-1 tail reference, one tail unit over 5 Ru
 xntail_stage1_source ntail_stage1 core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xntail_stage1_diode ntail_stage1 ntail_stage1 ntail_stage1_r vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.12 $ tail unit
+xntail_stage1_diode ntail_stage1 ntail_stage1 ntail_stage1_r vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ tail unit
 xntail_stage1_r1 ntail_stage1_r ntail_stage1_r_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage1_r2 ntail_stage1_r_1 ntail_stage1_r_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage1_r3 ntail_stage1_r_2 ntail_stage1_r_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -47,20 +47,19 @@ xntail_stage1_r5 ntail_stage1_r_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * bypass, HD3 at ss 125 C is about 0.6 dB worse.
 xntail_stage1_bypass ntail_stage1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
-* stage-2 tail reference, one tail unit over 8 Ru
+* stage-2 tail reference, one tail unit over 5 Ru
 xntail_stage2_source ntail_stage2 core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xntail_stage2_diode ntail_stage2 ntail_stage2 ntail_stage2_r vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.12 $ tail unit
+xntail_stage2_diode ntail_stage2 ntail_stage2 ntail_stage2_r vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ tail unit
 xntail_stage2_r1 ntail_stage2_r ntail_stage2_r_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage2_r2 ntail_stage2_r_1 ntail_stage2_r_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage2_r3 ntail_stage2_r_2 ntail_stage2_r_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage2_r4 ntail_stage2_r_3 ntail_stage2_r_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xntail_stage2_r5 ntail_stage2_r_4 ntail_stage2_r_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xntail_stage2_r6 ntail_stage2_r_5 ntail_stage2_r_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xntail_stage2_r7 ntail_stage2_r_6 ntail_stage2_r_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xntail_stage2_r8 ntail_stage2_r_7 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xntail_stage2_r5 ntail_stage2_r_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage2_bypass ntail_stage2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
-* divider, 72 Ru: rep_ref = 0.78 vdd, rep_gate = 0.61 vdd
+* Divider, 72 Ru: rep_ref = 50/72 vdd, rep_gate = 47/72 vdd. The stage
+* outputs sit at 0.69 vdd, because at 0.78 vdd the bleeds neared triode at
+* the swing peaks and set HD3 at 125 C.
 xdivider1 vdd divider_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider2 divider_1 divider_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider3 divider_2 divider_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -76,20 +75,20 @@ xdivider12 divider_11 divider_12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider13 divider_12 divider_13 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider14 divider_13 divider_14 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider15 divider_14 divider_15 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider16 divider_15 rep_ref vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider17 rep_ref divider_17 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider16 divider_15 divider_16 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider17 divider_16 divider_17 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider18 divider_17 divider_18 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider19 divider_18 divider_19 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider20 divider_19 divider_20 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider21 divider_20 divider_21 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider22 divider_21 divider_22 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider23 divider_22 divider_23 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider22 divider_21 rep_ref vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider23 rep_ref divider_23 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider24 divider_23 divider_24 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider25 divider_24 divider_25 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider26 divider_25 divider_26 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider25 divider_24 rep_gate vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider26 rep_gate divider_26 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider27 divider_26 divider_27 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider28 divider_27 rep_gate vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider29 rep_gate divider_29 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider28 divider_27 divider_28 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider29 divider_28 divider_29 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider30 divider_29 divider_30 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider31 divider_30 divider_31 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider32 divider_31 divider_32 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -135,7 +134,7 @@ xdivider71 divider_70 divider_71 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider72 divider_71 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * load replica, R_rep = 40 Ru
-xrep_tail rep_source ntail_stage1 rep_tail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.12 $ stage-1 tail unit with its 5 Ru
+xrep_tail rep_source ntail_stage1 rep_tail vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ stage-1 tail unit with its 5 Ru
 xrep_tail_r1 rep_tail rep_tail_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_tail_r2 rep_tail_1 rep_tail_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_tail_r3 rep_tail_2 rep_tail_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -143,7 +142,7 @@ xrep_tail_r4 rep_tail_3 rep_tail_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_tail_r5 rep_tail_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_pair rep_drain rep_gate rep_source rep_source sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ input-pair unit, isolated p-well
 Cwell_rep rep_source vdd 21f $ estimated island to deep n-well junction, 61 um2
-xrep_bleed rep_drain pbleed_rep vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1.5 nf=2 ad=3.48 as=6.96 pd=24.87 ps=49.68 $ bleed unit, Vdsat 0.18 V at ss 125 C
+xrep_bleed rep_drain pbleed_rep vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=12.58 ps=12.58 $ bleed unit, Vdsat 0.25 V at ss 125 C with low resistors
 xrep_load1 vdd rep_load_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_load2 rep_load_1 rep_load_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_load3 rep_load_2 rep_load_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -9,11 +9,13 @@ Cwell_p src_p vdd 380f $ estimated island to deep n-well junction, 1100 um2
 Cwell_n src_n vdd 380f $ estimated island to deep n-well junction, 1100 um2
 
 * tails
-* 5 Ru under each tail unit drop 0.13 V at ss 125 C and cut the tail noise
-* power to a seventh. More would take the replica tail, whose pair gate sits
-* at 0.61 vdd, out of saturation at ss 125 C, where it keeps only 40 mV now.
-xtail_p src_p ntail_stage1 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650 $ 40 tail units, 0.8 mA
-xtail_n src_n ntail_stage1 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
+* Tail units of 28/2 keep their Vdsat near 0.16 V at ss 125 C with low
+* resistors, so the tails stay in saturation at a 1.0 V input common mode.
+* 5 Ru under each unit set the tail noise, about a seventh of a plain tail's.
+xtail_pa src_p ntail_stage1 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650 $ 20 tail units of 28/2, two halves for the model's width bins
+xtail_pb src_p ntail_stage1 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
+xtail_na src_n ntail_stage1 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
+xtail_nb src_n ntail_stage1 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
 * source resistors, Ru/8 per side
 xtail_rp1 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xtail_rp2 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -32,11 +34,28 @@ xtail_rn6 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xtail_rn7 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xtail_rn8 tail_n vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* loads, RD1 = R_rep/40
-xload_p vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1 Ru
-xload_n vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ 1 Ru
-xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=1.5 nf=80 ad=278 as=278 pd=1080 ps=1080 $ 40 bleed units of 24/1.5, Vdsat under 0.2 V at ss 125 C, long for HD3 there
-xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=1.5 nf=80 ad=278 as=278 pd=1080 ps=1080 $ 40 bleed units of 24/1.5
+* Loads of RD1 = 1 Ru = R_rep/40, three strings of three units. A single unit
+* set most of the input offset, because its mismatch acts on the whole load drop.
+xload_pa1 vdd load_pa_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pa2 load_pa_1 load_pa_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pa3 load_pa_2 out_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pb1 vdd load_pb_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pb2 load_pb_1 load_pb_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pb3 load_pb_2 out_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pc1 vdd load_pc_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pc2 load_pc_1 load_pc_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_pc3 load_pc_2 out_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_na1 vdd load_na_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_na2 load_na_1 load_na_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_na3 load_na_2 out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_nb1 vdd load_nb_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_nb2 load_nb_1 load_nb_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_nb3 load_nb_2 out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_nc1 vdd load_nc_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_nc2 load_nc_1 load_nc_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xload_nc3 load_nc_2 out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1.5 nf=40 ad=139 as=139 pd=540 ps=540 $ 40 bleed units of 12/1.5, low gm for noise
+xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1.5 nf=40 ad=139 as=139 pd=540 ps=540
 
 * base degeneration, Ru || Ru || 2 Ru (2.5 unit conductances)
 xbase_a src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -66,10 +85,26 @@ xf1_n3 f1_n f1_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf1_n4 f1_n f1_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf1_n5 f1_n f1_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* fine step 3, halves of Ru (0.5 unit conductance)
-xf2_p1 src_p f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* fine step 3, halves of Ru + Ru/8 (0.44 unit conductance)
+xf2_p1 src_p f2_a vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p2 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p3 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p4 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p5 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p6 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p7 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p8 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p9 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xsw2 f2_p fine1_2 f2_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=1.8 as=2.6 pd=14 ps=20 $ centre switch
-xf2_n1 f2_n src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n1 f2_b src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n2 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n3 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n4 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n5 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n6 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n7 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n8 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n9 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * estimated wire loads
 Cwire_out_p out_p vss 40f $ estimated wire load

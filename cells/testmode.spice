@@ -37,52 +37,54 @@ ximip minus_b minus_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 
 * Each pin has its own divider, and the switches that pick its ratio sit at the
 * rails. A switch in the injection path would sit near 0.6 vdd, where a
-* transmission gate reaches kilohms at ss -40 C and 1.62 V. Top arms of 9, 11 or
-* 13 Ru over bottom arms of 19, 17 or 15 Ru give 19/28, 17/28 or 15/28 of vdd
-* (plus, short, minus on the positive side). Against the 2 Ru differential
-* ladder input this puts +-8/982 of vdd (k_inj = 0.008147) across the pins.
+* transmission gate reaches kilohms at ss -40 C and 1.62 V. Top arms of 8, 10 or
+* 12 Ru over bottom arms of 20, 18 or 16 Ru give 20/28, 18/28 or 16/28 of vdd
+* (plus, short, minus on the positive side). The short at 18/28 vdd keeps the
+* stage-1 tails 80 mV clear of triode at 1.62 V and 125 C. Against the 2 Ru
+* differential ladder input this puts +-8/968 of vdd (k_inj = 0.008264) across
+* the pins.
 
 * divider, positive side
-xrt9p1 x_p t9p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p2 t9p_1 t9p_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p3 t9p_2 t9p_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p4 t9p_3 t9p_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p5 t9p_4 t9p_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p6 t9p_5 t9p_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p7 t9p_6 t9p_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p8 t9p_7 t9p_8 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9p9 t9p_8 t9_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt11p1 t9_p t11p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt11p2 t11p_1 t11_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt13p1 t11_p t13p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt13p2 t13p_1 t13_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p1 x_p b15p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p2 b15p_1 b15p_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p3 b15p_2 b15p_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p4 b15p_3 b15p_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p5 b15p_4 b15p_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p6 b15p_5 b15p_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p7 b15p_6 b15p_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p8 b15p_7 b15p_8 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p9 b15p_8 b15p_9 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p10 b15p_9 b15p_10 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p11 b15p_10 b15p_11 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p12 b15p_11 b15p_12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p13 b15p_12 b15p_13 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p14 b15p_13 b15p_14 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15p15 b15p_14 b15_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb17p1 b15_p b17p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb17p2 b17p_1 b17_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb19p1 b17_p b19p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb19p2 b19p_1 b19_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p1 x_p t8p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p2 t8p_1 t8p_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p3 t8p_2 t8p_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p4 t8p_3 t8p_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p5 t8p_4 t8p_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p6 t8p_5 t8p_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p7 t8p_6 t8p_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8p8 t8p_7 t8_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt10p1 t8_p t10p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt10p2 t10p_1 t10_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt12p1 t10_p t12p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt12p2 t12p_1 t12_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p1 x_p b16p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p2 b16p_1 b16p_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p3 b16p_2 b16p_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p4 b16p_3 b16p_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p5 b16p_4 b16p_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p6 b16p_5 b16p_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p7 b16p_6 b16p_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p8 b16p_7 b16p_8 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p9 b16p_8 b16p_9 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p10 b16p_9 b16p_10 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p11 b16p_10 b16p_11 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p12 b16p_11 b16p_12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p13 b16p_12 b16p_13 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p14 b16p_13 b16p_14 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p15 b16p_14 b16p_15 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16p16 b16p_15 b16_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb18p1 b16_p b18p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb18p2 b18p_1 b18_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb20p1 b18_p b20p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb20p2 b20p_1 b20_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * rail switches, positive side
-xst9p t9_p plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6 $ about 25 Ohm at tt, 0.1% of the arm
-xst11p t11_p short_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xst13p t13_p minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xsb19p b19_p plus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28 $ about 10 Ohm at tt, 0.05% of the arm
-xsb17p b17_p short_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
-xsb15p b15_p minus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
+xst8p t8_p plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6 $ about 25 Ohm at tt, 0.1% of the arm
+xst10p t10_p short_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+xst12p t12_p minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+xsb20p b20_p plus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28 $ about 10 Ohm at tt, 0.05% of the arm
+xsb18p b18_p short_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
+xsb16p b16_p minus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
 
 * injection resistor, positive side
 xrinjp1 x_p injp_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -97,46 +99,46 @@ xrinjp9 injp_8 injp_9 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrinjp10 injp_9 in_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * divider, negative side
-xrt9n1 x_n t9n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n2 t9n_1 t9n_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n3 t9n_2 t9n_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n4 t9n_3 t9n_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n5 t9n_4 t9n_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n6 t9n_5 t9n_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n7 t9n_6 t9n_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n8 t9n_7 t9n_8 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt9n9 t9n_8 t9_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt11n1 t9_n t11n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt11n2 t11n_1 t11_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt13n1 t11_n t13n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrt13n2 t13n_1 t13_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n1 x_n b15n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n2 b15n_1 b15n_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n3 b15n_2 b15n_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n4 b15n_3 b15n_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n5 b15n_4 b15n_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n6 b15n_5 b15n_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n7 b15n_6 b15n_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n8 b15n_7 b15n_8 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n9 b15n_8 b15n_9 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n10 b15n_9 b15n_10 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n11 b15n_10 b15n_11 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n12 b15n_11 b15n_12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n13 b15n_12 b15n_13 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n14 b15n_13 b15n_14 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb15n15 b15n_14 b15_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb17n1 b15_n b17n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb17n2 b17n_1 b17_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb19n1 b17_n b19n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrb19n2 b19n_1 b19_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n1 x_n t8n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n2 t8n_1 t8n_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n3 t8n_2 t8n_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n4 t8n_3 t8n_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n5 t8n_4 t8n_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n6 t8n_5 t8n_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n7 t8n_6 t8n_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt8n8 t8n_7 t8_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt10n1 t8_n t10n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt10n2 t10n_1 t10_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt12n1 t10_n t12n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrt12n2 t12n_1 t12_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n1 x_n b16n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n2 b16n_1 b16n_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n3 b16n_2 b16n_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n4 b16n_3 b16n_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n5 b16n_4 b16n_5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n6 b16n_5 b16n_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n7 b16n_6 b16n_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n8 b16n_7 b16n_8 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n9 b16n_8 b16n_9 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n10 b16n_9 b16n_10 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n11 b16n_10 b16n_11 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n12 b16n_11 b16n_12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n13 b16n_12 b16n_13 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n14 b16n_13 b16n_14 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n15 b16n_14 b16n_15 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb16n16 b16n_15 b16_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb18n1 b16_n b18n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb18n2 b18n_1 b18_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb20n1 b18_n b20n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrb20n2 b20n_1 b20_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * rail switches, negative side
-xst9n t9_n minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xst11n t11_n short_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xst13n t13_n plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xsb19n b19_n minus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
-xsb17n b17_n short_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
-xsb15n b15_n plus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
+xst8n t8_n minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+xst10n t10_n short_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+xst12n t12_n plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+xsb20n b20_n minus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
+xsb18n b18_n short_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
+xsb16n b16_n plus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
 
 * injection resistor, negative side
 xrinjn1 x_n injn_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -152,7 +154,7 @@ xrinjn10 injn_9 in_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * pin short
 xshn in_p short_on in_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=12.32 ps=12.32 $ carries only the divider mismatch current
-xshp in_p short_b in_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=24.64 ps=24.64
+xshp in_p short_b in_n in_p sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=24.64 ps=24.64
 
 * Output switches. The buffer output sits near 0.6 V, where the PMOS is weak, and
 * the NMOS alone stays under 100 Ohm against the 1 MOhm meter.

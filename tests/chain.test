@@ -92,10 +92,15 @@ test chain-ideal {ideal exponential gains pass every step} -body {
         [figure $output gain31_db] [figure $output nominal_error_db]
 } -result {0 31.000 23.250 0.750 0.750 0.000 -9.250 14.000 0.000}
 
-test chain-names {only the eight figures are printed as name = number} -body {
+test chain-names {only the nine figures are printed as name = number} -body {
     lassign [run_chain [file join $scratch ideal]] status output
     lsort [dict keys [figures $output]]
-} -result {gain0_db gain31_db nominal_error_db reversals span_db step_max_db step_min_db steps_ok}
+} -result {gain0_db gain31_db nominal_error_db reversals span_db step_error_db step_max_db step_min_db steps_ok}
+
+test chain-step-error-ideal {ideal steps have no step error} -body {
+    lassign [run_chain [file join $scratch ideal]] status output
+    figure $output step_error_db
+} -result 0.000
 
 test chain-inverted {codes 16 to 23 at 180 degrees drop their steps} -body {
     set phases [lreplace $flat 16 23 {*}[lrepeat 8 177.0]]
@@ -137,6 +142,30 @@ test chain-unequal-high-first {a large step before a small one} -body {
     lassign [run_chain [write_run high_first [from_steps -9.25 $steps] $flat]] status output
     list [figure $output step_min_db] [figure $output step_max_db] [figure $output steps_ok]
 } -result {0.400 1.100 29.000}
+
+test chain-step-error-small-first {a short step before a long one, the long one is worse} -body {
+    set steps [lreplace [lrepeat 31 0.75] 5 5 0.6]
+    set steps [lreplace $steps 20 20 0.95]
+    lassign [run_chain [write_run error_small_first [from_steps -9.25 $steps] $flat]] status output
+    list $status [figure $output step_error_db]
+} -result {0 0.200}
+
+test chain-step-error-long-first {a long step before a short one, the short one is worse} -body {
+    set steps [lreplace [lrepeat 31 0.75] 5 5 0.95]
+    set steps [lreplace $steps 20 20 0.45]
+    lassign [run_chain [write_run error_long_first [from_steps -9.25 $steps] $flat]] status output
+    list $status [figure $output step_error_db]
+} -result {0 0.300}
+
+test chain-step-error-reversal {a step of -0.75 dB is 1.5 dB off, more than its 1.5 dB neighbours} -body {
+    lassign [run_chain [file join $scratch reversal]] status output
+    figure $output step_error_db
+} -result 1.500
+
+test chain-step-error-uniform {uniform steps of 0.8 dB are all 0.05 dB off} -body {
+    lassign [run_chain [write_run uniform_08 [from_steps -9.25 [lrepeat 31 0.8]] $flat]] status output
+    figure $output step_error_db
+} -result 0.050
 
 test chain-nominal-low-end {the larger end error wins at code 0} -body {
     set steps [lrepeat 31 [expr {23.8 / 31}]]

@@ -3,9 +3,10 @@
 source [file join [file dirname [file normalize [info script]]] dft.tcl]
 source [file join [file dirname [file normalize [info script]]] run.tcl]
 
-# Steps counted in steps_ok, and the nominal end gains, in dB and degrees
+# Steps counted in steps_ok, the nominal step and end gains, in dB and degrees
 set step_low 0.45
 set step_high 1.05
+set step_nominal 0.75
 set phase_limit 10.0
 set nominal_gain0 -9.25
 set nominal_gain31 14.0
@@ -66,11 +67,13 @@ set steps_ok 0
 set reversals 0
 set step_min Inf
 set step_max -Inf
+set step_error 0.0
 for {set code 0} {$code < $top} {incr code} {
     set next [expr {$code + 1}]
     set step [expr {$gain_db($next) - $gain_db($code)}]
     set step_min [expr {min($step_min, $step)}]
     set step_max [expr {max($step_max, $step)}]
+    set step_error [expr {max($step_error, abs($step - $step_nominal))}]
     if {$step < 0} {
         incr reversals
     }
@@ -92,6 +95,7 @@ puts "steps_ok = $steps_ok"
 puts [format "span_db = %.4f" [expr {$gain_db($top) - $gain_db(0)}]]
 puts [format "step_min_db = %.4f" $step_min]
 puts [format "step_max_db = %.4f" $step_max]
+puts [format "step_error_db = %.4f" $step_error]
 puts "reversals = $reversals"
 puts [format "gain0_db = %.4f" $gain_db(0)]
 puts [format "gain31_db = %.4f" $gain_db($top)]
