@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all logic test check clean
 
 # Run the whole chain at the typical corner and print gain and phase per code
-all: logic
+all: logic extracted
 	signoff sim signoff/gainstep.toml chain --corner tt
 	@grep '^code' build/signoff/gainstep.sim.chain/spec/chain/tt/post.log
 
@@ -16,11 +16,35 @@ test:
 	tclsh tests/all.tcl
 
 # Sign off every configuration
-check: logic test
+check: logic extracted test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Run every bench once at the corner crossings, outside CI, and write doc/crossings.md
+.PHONY: crossings
+CROSSINGS_JOBS ?= 4
+crossings: logic
+	tclsh benches/crossings.tcl -jobs $(CROSSINGS_JOBS)
+
+# Draw stage 1 into build/layout/stage1.gds
+.PHONY: layout picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -f build/layout/stage1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl </dev/null
+	test -s build/layout/stage1.gds
+
+# Extract stage 1, then merge its fingers for the chain benches
+.PHONY: extracted
+extracted: layout
+	signoff extract signoff/stage1.toml stage1
+	tclsh layout/merge.tcl build/extracted/stage1.spice build/extracted/stage1_merged.spice
+
+# Redraw the layout picture in doc/
+picture: layout
+	klayout -zz -rd gds=build/layout/stage1.gds -rd png=doc/stage1_layout.png -rd width=600 -r layout/render.py
 
 clean:
 	$(MAKE) -C logic clean

@@ -142,7 +142,7 @@ xrep_tail_r4 rep_tail_3 rep_tail_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_tail_r5 rep_tail_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_pair rep_drain rep_gate rep_source rep_source sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ input-pair unit, isolated p-well
 Cwell_rep rep_source vdd 21f $ estimated island to deep n-well junction, 61 um2
-xrep_bleed rep_drain pbleed_rep vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.5 nf=1 ad=3.48 as=3.48 pd=12.58 ps=12.58 $ bleed unit, Vdsat 0.25 V at ss 125 C with low resistors
+xrep_bleed rep_drain pbleed_rep vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=16.58 ps=16.58 $ bleed unit, Vdsat 0.24 V at ss 125 C with low resistors
 xrep_load1 vdd rep_load_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_load2 rep_load_1 rep_load_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrep_load3 rep_load_2 rep_load_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2

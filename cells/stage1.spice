@@ -5,8 +5,6 @@
 * input pair, 40 bias units per side, each side in its own p-well island
 xpair_p out_p in_p src_p src_p sky130_fd_pr__nfet_01v8 w=576 l=0.5 nf=160 ad=167 as=167 pd=670 ps=670 $ 40 units of 14.4/0.5, same density as the bias core
 xpair_n out_n in_n src_n src_n sky130_fd_pr__nfet_01v8 w=576 l=0.5 nf=160 ad=167 as=167 pd=670 ps=670 $ 40 units of 14.4/0.5, same density as the bias core
-Cwell_p src_p vdd 380f $ estimated island to deep n-well junction, 1100 um2
-Cwell_n src_n vdd 380f $ estimated island to deep n-well junction, 1100 um2
 
 * tails
 * Tail units of 28/2 keep their Vdsat near 0.16 V at ss 125 C with low
@@ -54,8 +52,8 @@ xload_nb3 load_nb_2 out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xload_nc1 vdd load_nc_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xload_nc2 load_nc_1 load_nc_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xload_nc3 load_nc_2 out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1.5 nf=40 ad=139 as=139 pd=540 ps=540 $ 40 bleed units of 12/1.5, low gm for noise
-xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1.5 nf=40 ad=139 as=139 pd=540 ps=540
+xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=40 ad=186 as=186 pd=700 ps=700 $ 40 bleed units of 16/2, low gm for noise, over 50 RD of output resistance
+xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=40 ad=186 as=186 pd=700 ps=700
 
 * base degeneration, Ru || Ru || 2 Ru (2.5 unit conductances)
 xbase_a src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -85,32 +83,21 @@ xf1_n3 f1_n f1_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf1_n4 f1_n f1_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf1_n5 f1_n f1_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* fine step 3, halves of Ru + Ru/8 (0.44 unit conductance)
+* fine step 3, halves of (Ru + Ru/2) || 4 Ru (0.46 unit conductance)
 xf2_p1 src_p f2_a vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf2_p2 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf2_p3 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_p4 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_p5 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_p6 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_p7 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_p8 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_p9 f2_a f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p4 src_p f2_c vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p5 f2_c f2_d vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p6 f2_d f2_e vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_p7 f2_e f2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xsw2 f2_p fine1_2 f2_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=1.8 as=2.6 pd=14 ps=20 $ centre switch
 xf2_n1 f2_b src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf2_n2 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xf2_n3 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_n4 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_n5 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_n6 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_n7 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_n8 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xf2_n9 f2_n f2_b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n4 f2_f src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n5 f2_g f2_f vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n6 f2_h f2_g vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xf2_n7 f2_n f2_h vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* estimated wire loads
-Cwire_out_p out_p vss 40f $ estimated wire load
-Cwire_out_n out_n vss 40f $ estimated wire load
-Cwire_src_p src_p vss 30f $ estimated wire load
-Cwire_src_n src_n vss 30f $ estimated wire load
-Cwire_in_p in_p vss 20f $ estimated wire load
-Cwire_in_n in_n vss 20f $ estimated wire load
 .ends stage1

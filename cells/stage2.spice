@@ -53,8 +53,8 @@ xload_nb3 load_nb_2 out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xload_nc1 vdd load_nc_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xload_nc2 load_nc_1 load_nc_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xload_nc3 load_nc_2 out_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1.5 nf=40 ad=139 as=139 pd=540 ps=540
-xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1.5 nf=40 ad=139 as=139 pd=540 ps=540
+xbleed_p out_p pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=40 ad=186 as=186 pd=700 ps=700
+xbleed_n out_n pbleed vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=2 nf=40 ad=186 as=186 pd=700 ps=700
 
 * base degeneration, 2 Ru + (Ru/2 || 6 Ru)
 xbase_1 src_p base_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -68,14 +68,16 @@ xbase_8 base_5 base_6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xbase_9 base_6 base_7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xbase_10 base_7 src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* fine step, halves of 2 Ru + (Ru || 1.5 Ru)
+* fine step, halves of 2 Ru + (Ru || 4 Ru/3)
 xstep_p1 src_p step_p1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_p2 step_p1 step_p2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_p3 step_p2 step_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_p4 step_p2 step_p3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_p5 step_p3 step_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_p6 step_p3 step_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xstep_p7 step_p3 step_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xswitch step_p fine2 step_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=3 as=4.4 pd=20 ps=30 $ centre switch, sources sit near 0.5 V at 1.62 V
+xstep_n7 step_n step_n3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_n6 step_n step_n3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_n5 step_n step_n3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_n4 step_n3 step_n2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -1,0 +1,88 @@
+* gainstep stage 1 fine steps at tap 0
+
+.include ../cells/bias.spice
+.include ../cells/ladder.spice
+.include ../cells/stage1.spice
+.include ../cells/stage2.spice
+.include ../cells/buffer.spice
+
+.param vcm = 1.1
+.csparam core_min = 0.017
+.csparam frequency = 5e6
+.csparam step_nominal = 0.75
+.csparam step_tolerance = 0.3
+
+* Supply and source, 50 ohm per side
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm}
+vsig_p source_p cm dc 0 ac 0.5
+vsig_n source_n cm dc 0 ac -0.5
+rsource_p source_p in_p 50 noisy=0
+rsource_n source_n in_n 50 noisy=0
+
+* Ladder at tap 0, fine1 = 000 to start, stage 2 fine step off
+vtap0 tap0 0 {vdd}
+vfine0 fine1_0 0 0
+vfine1 fine1_1 0 0
+vfine2 fine1_2 0 0
+
+* Bias with the replica loop closed, then ladder, stage 1, stage 2 and buffer
+xbias vdd 0 nbias ntail_stage1 ntail_stage2 pbleed pbleed bias
+xladder vdd 0 in_p in_n g_p g_n tap0 0 0 0 ladder
+xstage1 vdd 0 g_p g_n s1_p s1_n ntail_stage1 pbleed fine1_0 fine1_1 fine1_2 stage1
+xstage2 vdd 0 s1_p s1_n s2_p s2_n ntail_stage2 pbleed 0 stage2
+xbuffer vdd 0 s2_p s2_n out_p out_n nbias buffer
+
+* ADC sampling capacitors, 2.0 pF each
+xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+
+.control
+save v(vdd) v(g_p) v(g_n) v(s1_p) v(s1_n) v(xbias.core_rb)
+op
+let core = v(xbias.core_rb)
+if core < core_min
+  echo bias core off with v(core_rb) at $&core V so no figure
+  quit
+end
+let high = v(vdd)
+set high = "$&high"
+
+* Stage 1 gain from the ladder output, fine1 = 000, 001, 011, 111
+ac lin 1 $&frequency $&frequency
+let gain = db((v(s1_p) - v(s1_n)) / (v(g_p) - v(g_n)))
+set gain0 = "$&gain"
+alter vfine0 = $high
+ac lin 1 $&frequency $&frequency
+let gain = db((v(s1_p) - v(s1_n)) / (v(g_p) - v(g_n)))
+set gain1 = "$&gain"
+alter vfine1 = $high
+ac lin 1 $&frequency $&frequency
+let gain = db((v(s1_p) - v(s1_n)) / (v(g_p) - v(g_n)))
+set gain2 = "$&gain"
+alter vfine2 = $high
+ac lin 1 $&frequency $&frequency
+let gain = db((v(s1_p) - v(s1_n)) / (v(g_p) - v(g_n)))
+set gain3 = "$&gain"
+
+* Count the steps within tolerance
+let steps_ok = 0
+let step1 = $gain1 - $gain0
+let step2 = $gain2 - $gain1
+let step3 = $gain3 - $gain2
+if abs(step1 - step_nominal) <= step_tolerance
+  let steps_ok = steps_ok + 1
+end
+if abs(step2 - step_nominal) <= step_tolerance
+  let steps_ok = steps_ok + 1
+end
+if abs(step3 - step_nominal) <= step_tolerance
+  let steps_ok = steps_ok + 1
+end
+echo "gain000_db = $gain0"
+echo "step1_db = $&step1"
+echo "step2_db = $&step2"
+echo "step3_db = $&step3"
+echo "steps_ok = $&steps_ok"
+.endc
+.end

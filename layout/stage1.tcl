@@ -1,0 +1,617 @@
+# Stage 1 layout
+
+snap internal
+set out build/layout
+
+# Start from an empty pieces folder, because load would read a piece left by an
+# earlier run and the generator would then draw over it
+file delete -force $out/pieces
+file mkdir $out/pieces
+addpath $out/pieces
+
+# Ru array in placement order, left to right: unit, net at its upper end, net at its lower end
+set array {
+    dummy      vss       vss
+    xtail_rp1  tail_p    vss
+    xtail_rp2  tail_p    vss
+    xtail_rp3  tail_p    vss
+    xtail_rp4  tail_p    vss
+    xtail_rp5  tail_p    vss
+    xtail_rp6  tail_p    vss
+    xtail_rp7  tail_p    vss
+    xtail_rp8  tail_p    vss
+    xf0_p1     f0_a      src_p
+    xf0_p2     f0_a      f0_p
+    xf0_p3     f0_a      f0_p
+    xload_pa1  vdd       load_pa_1
+    xload_pa2  load_pa_2 load_pa_1
+    xload_pa3  load_pa_2 out_p
+    xf2_p1     f2_a      src_p
+    xf2_p2     f2_a      f2_p
+    xf2_p3     f2_a      f2_p
+    xf2_p4     f2_c      src_p
+    xbase_a    src_p     src_n
+    xload_pb1  vdd       load_pb_1
+    xload_pb2  load_pb_2 load_pb_1
+    xload_pb3  load_pb_2 out_p
+    xbase_c    src_p     base_mid
+    xf2_p5     f2_c      f2_d
+    xf2_p6     f2_e      f2_d
+    xf2_p7     f2_e      f2_p
+    xload_pc1  vdd       load_pc_1
+    xload_pc2  load_pc_2 load_pc_1
+    xload_pc3  load_pc_2 out_p
+    xf1_p1     f1_a      src_p
+    xf1_p2     f1_a      f1_p
+    xf1_p3     f1_a      f1_p
+    xf1_p4     f1_a      f1_p
+    xf1_p5     f1_a      f1_p
+    xf1_n5     f1_b      f1_n
+    xf1_n4     f1_b      f1_n
+    xf1_n3     f1_b      f1_n
+    xf1_n2     f1_b      f1_n
+    xf1_n1     f1_b      src_n
+    xload_nc3  load_nc_2 out_n
+    xload_nc2  load_nc_2 load_nc_1
+    xload_nc1  vdd       load_nc_1
+    xf2_n7     f2_h      f2_n
+    xf2_n6     f2_h      f2_g
+    xf2_n5     f2_f      f2_g
+    xbase_d    src_n     base_mid
+    xload_nb3  load_nb_2 out_n
+    xload_nb2  load_nb_2 load_nb_1
+    xload_nb1  vdd       load_nb_1
+    xbase_b    src_n     src_p
+    xf2_n4     f2_f      src_n
+    xf2_n3     f2_b      f2_n
+    xf2_n2     f2_b      f2_n
+    xf2_n1     f2_b      src_n
+    xload_na3  load_na_2 out_n
+    xload_na2  load_na_2 load_na_1
+    xload_na1  vdd       load_na_1
+    xf0_n3     f0_b      f0_n
+    xf0_n2     f0_b      f0_n
+    xf0_n1     f0_b      src_n
+    xtail_rn8  tail_n    vss
+    xtail_rn7  tail_n    vss
+    xtail_rn6  tail_n    vss
+    xtail_rn5  tail_n    vss
+    xtail_rn4  tail_n    vss
+    xtail_rn3  tail_n    vss
+    xtail_rn2  tail_n    vss
+    xtail_rn1  tail_n    vss
+    dummy      vss       vss
+}
+
+# Transistor pieces: drain, source, gate and body nets
+set devices {
+    pair_p   {cell pair   drain out_p source src_p  gate in_p         body src_p}
+    pair_n   {cell pair   drain out_n source src_n  gate in_n         body src_n}
+    tail_p   {cell tail   drain src_p source tail_p gate ntail_stage1 body vss}
+    tail_n   {cell tail   drain src_n source tail_n gate ntail_stage1 body vss}
+    bleed_p  {cell bleed  drain out_p source vdd    gate pbleed       body vdd}
+    bleed_n  {cell bleed  drain out_n source vdd    gate pbleed       body vdd}
+    switch_0 {cell switch drain f0_p  source f0_n   gate fine1_0      body vss}
+    switch_1 {cell switch drain f1_p  source f1_n   gate fine1_1      body vss}
+    switch_2 {cell switch drain f2_p  source f2_n   gate fine1_2      body vss}
+}
+
+# Channel trunks, inner to outer, mirrored on the right
+set trunks {{in_p in_n} {tail_p tail_n} {src_p src_n} {out_p out_n} {vss vss} {vdd vdd}}
+set trunk_width 1.0
+set trunk_pitch 1.6
+set track_pitch 0.9
+set track_width 0.5
+
+# Microns to internal units, and painting in microns
+proc u {x} {expr {int(round($x * 200.0))}}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Contacts are painted last, so that no wire painted later replaces them
+set cuts {}
+proc cut {layer x1 y1 x2 y2} {lappend ::cuts [list $layer $x1 $y1 $x2 $y2]}
+
+proc via1 {x y w h} {
+    set dx [expr {$w / 2.0}]
+    set dy [expr {$h / 2.0}]
+    paint_box metal1 [expr {$x - $dx - 0.04}] [expr {$y - $dy - 0.04}] [expr {$x + $dx + 0.04}] [expr {$y + $dy + 0.04}]
+    paint_box metal2 [expr {$x - $dx - 0.04}] [expr {$y - $dy - 0.04}] [expr {$x + $dx + 0.04}] [expr {$y + $dy + 0.04}]
+    cut via1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc via2 {x y w h} {
+    set dx [expr {$w / 2.0}]
+    set dy [expr {$h / 2.0}]
+    paint_box metal2 [expr {$x - $dx - 0.05}] [expr {$y - $dy - 0.05}] [expr {$x + $dx + 0.05}] [expr {$y + $dy + 0.05}]
+    cut via2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc mcon {x y} {
+    paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    cut viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Draw one device with the kit's generator and read its geometry back
+proc piece {name device params} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+    save $::out/pieces/$name
+    set geometry [dict create strips {} gates {} ends {}]
+    set bbox {1e9 1e9 -1e9 -1e9}
+    set file [open $::out/pieces/$name.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict set geometry ring [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2] || $layer eq "checkpaint"} continue
+        set rect [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        set bbox [list [expr {min([lindex $bbox 0], [lindex $rect 0])}] [expr {min([lindex $bbox 1], [lindex $rect 1])}] \
+            [expr {max([lindex $bbox 2], [lindex $rect 2])}] [expr {max([lindex $bbox 3], [lindex $rect 3])}]]
+        switch $layer {
+            ndiffc - pdiffc {dict lappend geometry strips $rect}
+            polycont {dict lappend geometry gates $rect}
+            xpolycontact {dict lappend geometry ends $rect}
+        }
+    }
+    close $file
+    dict set geometry bbox $bbox
+    dict set geometry strips [lsort -real -index 0 [dict get $geometry strips]]
+    dict set geometry ends [lsort -real -index 0 [dict get $geometry ends]]
+    return $geometry
+}
+
+proc place {cell x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $cell child 0 0
+}
+
+# Spines are vertical metal3 wires that grow to cover every via put on them
+set spines {}
+proc spine {net x width} {
+    dict set ::spines $net $x [list $width 1e9 -1e9]
+}
+
+proc reach {net x y1 y2} {
+    lassign [dict get $::spines $net $x] width low high
+    dict set ::spines $net $x [list $width [expr {min($low, $y1)}] [expr {max($high, $y2)}]]
+}
+
+# Run a metal2 wire over x1..x2 at y1..y2 out to the spines of its net, on one side or both
+proc connect {net x1 y1 x2 y2 {side 0}} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    if {[dict exists $::spines $net]} {
+        dict for {x entry} [dict get $::spines $net] {
+            if {$x * $side < 0} continue
+            set width [lindex $entry 0]
+            set left [expr {min($left, $x - $width / 2.0)}]
+            set right [expr {max($right, $x + $width / 2.0)}]
+            via2 $x [expr {($y1 + $y2) / 2.0}] [expr {$width - 0.2}] [expr {$y2 - $y1 - 0.1}]
+            reach $net $x $y1 $y2
+        }
+    }
+    paint_box metal2 $left $y1 $right $y2
+}
+
+# Strap one row of pieces: strips to their bands, rings to the body band, gates to the gate spine
+proc row {y pieces bands} {
+    global geometry devices
+    set cell [dict get $devices [lindex $pieces 0] cell]
+    set shape [dict get $geometry $cell]
+    lassign [dict get $shape bbox] bx1 by1 bx2 by2
+    set y0 [expr {$y - $by1}]
+    set strip [lindex [dict get $shape strips] 0]
+    set low [expr {$y0 + [lindex $strip 1] + 0.3}]
+    set high [expr {$y0 + [lindex $strip 3] - 0.3}]
+    set count [llength $bands]
+    set gap 0.3
+    set height [expr {($high - $low - ($count - 1) * $gap) / $count}]
+    set band_y {}
+    set index 0
+    foreach net $bands {
+        set top [expr {$high - $index * ($height + $gap)}]
+        dict set band_y $net [list [expr {$top - $height}] $top]
+        incr index
+    }
+    set row_left 1e9
+    set row_right -1e9
+    foreach {device x} $pieces {
+        set info [dict get $devices $device]
+        place $cell $x $y0
+        set row_left [expr {min($row_left, $x + $bx1)}]
+        set row_right [expr {max($row_right, $x + $bx2)}]
+
+        # source and drain strips, even strips are sources
+        set index 0
+        foreach rect [dict get $shape strips] {
+            set net [dict get $info [expr {$index % 2 ? "drain" : "source"}]]
+            lassign [dict get $band_y $net] b1 b2
+            set sx [expr {$x + ([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
+            via1 $sx [expr {($b1 + $b2) / 2.0}] 0.26 [expr {$b2 - $b1 - 0.1}]
+            incr index
+        }
+
+        # guard ring sides to the body band
+        lassign [dict get $shape ring] rx1 ry1 rx2 ry2
+        lassign [dict get $band_y [dict get $info body]] b1 b2
+        foreach rx [list $rx1 $rx2] {
+            set by [expr {($b1 + $b2) / 2.0}]
+            mcon [expr {$x + $rx}] $by
+            via1 [expr {$x + $rx}] $by 0.26 0.26
+        }
+
+        # gate contacts, one bar above and one below the channel
+        set gate [dict get $info gate]
+        foreach side {1 -1} {
+            set left 1e9
+            set right -1e9
+            set ylow 1e9
+            set yhigh -1e9
+            foreach rect [dict get $shape gates] {
+                lassign $rect gx1 gy1 gx2 gy2
+                if {($gy1 + $gy2) * $side < 0} continue
+                set left [expr {min($left, $gx1)}]
+                set right [expr {max($right, $gx2)}]
+                set ylow [expr {min($ylow, $gy1)}]
+                set yhigh [expr {max($yhigh, $gy2)}]
+            }
+            if {$left > $right} continue
+            set g1 [expr {$y0 + $ylow - 0.03}]
+            set g2 [expr {$y0 + $yhigh + 0.03}]
+            set left [expr {$x + $left - 0.06}]
+            set right [expr {$x + $right + 0.06}]
+            set gx [dict get $::gate_x $gate]
+            paint_box metal1 [expr {min($left, $gx)}] $g1 [expr {max($right, $gx)}] $g2
+            if {[dict exists $::spines $gate]} {
+                set gy [expr {($g1 + $g2) / 2.0}]
+                via1 $gx $gy 0.26 0.26
+                via2 $gx $gy 0.28 0.28
+                reach $gate $gx [expr {$gy - 0.2}] [expr {$gy + 0.2}]
+            } else {
+                lappend ::gate_lines $gate $g1 $g2
+            }
+        }
+    }
+    foreach net $bands {
+        lassign [dict get $band_y $net] b1 b2
+        connect $net $row_left $b1 $row_right $b2
+    }
+    return [expr {$y + $by2 - $by1}]
+}
+
+# Pieces
+set geometry [dict create]
+dict set geometry pair [piece pair sky130_fd_pr__nfet_01v8 {w 3.6 l 0.5 nf 80}]
+dict set geometry tail [piece tail sky130_fd_pr__nfet_01v8 {w 7 l 2 nf 20}]
+dict set geometry bleed [piece bleed sky130_fd_pr__pfet_01v8 {w 16 l 2 nf 20}]
+dict set geometry switch [piece switch sky130_fd_pr__nfet_01v8 {w 6 l 0.15 nf 4}]
+set unit_count [expr {[llength $array] / 3}]
+dict set geometry array [piece array sky130_fd_pr__res_high_po_1p41 [list w 1.41 l 3.2 nx $unit_count]]
+
+proc size {cell} {
+    lassign [dict get $::geometry $cell bbox] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Floorplan: every block is centred on the axis x = 0
+lassign [size pair] pair_width pair_height
+lassign [size tail] tail_width tail_height
+lassign [size bleed] bleed_width bleed_height
+lassign [size switch] switch_width switch_height
+lassign [size array] array_width array_height
+set well_gap 1.6
+set island_spine 2.0
+set column_gap 3.0
+set island_half [expr {$pair_width / 2.0 + $well_gap + $island_spine}]
+set core_half [expr {max($tail_width + $column_gap / 2.0, $bleed_width + $column_gap / 2.0, \
+    $island_half + 2.4, $array_width / 2.0) + 1.5}]
+
+set index 0
+foreach pair $trunks {
+    set x [expr {$core_half + $trunk_width / 2.0 + $index * $trunk_pitch}]
+    spine [lindex $pair 0] -$x $trunk_width
+    spine [lindex $pair 1] $x $trunk_width
+    incr index
+}
+set edge [expr {$x + $trunk_width / 2.0 + 0.6}]
+
+set join_x [expr {-$switch_width / 2.0 - 5.0}]
+set gate_x [dict create pbleed 0 ntail_stage1 0 fine1_0 $join_x fine1_1 $join_x fine1_2 $join_x]
+dict set gate_x in_p [lindex [dict keys [dict get $spines in_p]] 0]
+dict set gate_x in_n [lindex [dict keys [dict get $spines in_n]] 0]
+spine pbleed 0 0.6
+spine ntail_stage1 0 0.6
+set gate_lines {}
+set port_boxes {}
+
+load stage1_build -silent
+box values 0 0 0 0
+
+# Ground rail
+set rail 2.0
+paint_box metal3 -$edge 0 $edge $rail
+foreach x [dict keys [dict get $spines vss]] {
+    reach vss $x 0 $rail
+}
+
+# Tail transistors, two columns crossed row by row
+set y [expr {$rail + 1.5}]
+set column [expr {$tail_width / 2.0 + $column_gap / 2.0}]
+set tail_bands {src_p src_n tail_p tail_n vss}
+foreach order [lrepeat 4 {tail_p tail_n} {tail_n tail_p}] {
+    set y [row $y [list [lindex $order 0] -$column [lindex $order 1] $column] $tail_bands]
+}
+
+# Input pair, rows A B B A, each device in its own p-well island in one deep n-well
+set island_bottom [expr {$y + 3.0 + 2.4}]
+set y $island_bottom
+set y [row $y {pair_p 0} {out_p src_p}]
+set row1_top $y
+set y [expr {$y + $well_gap}]
+set row2_bottom $y
+set y [row $y {pair_n 0} {out_n src_n}]
+set y [row $y {pair_n 0} {out_n src_n}]
+set row3_top $y
+set y [expr {$y + $well_gap}]
+set row4_bottom $y
+set y [row $y {pair_p 0} {out_p src_p}]
+set island_top $y
+set pair_half [expr {$pair_width / 2.0}]
+
+# Deep n-well ties on both sides, below the first row
+set tie_y [expr {$island_bottom - 0.5}]
+foreach side {-1 1} {
+    set tx [expr {$side * ($island_half + 1.0)}]
+    mcon $tx $tie_y
+    via1 $tx $tie_y 0.26 0.26
+    connect vdd $tx [expr {$tie_y - 0.2}] $tx [expr {$tie_y + 0.2}] $side
+}
+
+# Degeneration switches stacked on the axis, fine1_0 nearest the array
+set y [expr {$island_top + 2.4 + 2.0}]
+set switch_half [expr {$switch_width / 2.0}]
+foreach device {switch_2 switch_1 switch_0} k {2 1 0} {
+    set offset [expr {$switch_half + 1.0 + $k * 1.0}]
+    spine [dict get $devices $device drain] -$offset 0.5
+    spine [dict get $devices $device source] $offset 0.5
+    set bands [list [dict get $devices $device drain] [dict get $devices $device source] vss]
+    set y [row $y [list $device 0] $bands]
+}
+
+# Gate bars of each switch joined at the left and run out to the edge
+foreach {gate g1 g2} $gate_lines {
+    dict lappend gate_spans $gate $g1 $g2
+}
+dict for {gate span} $gate_spans {
+    set top [tcl::mathfunc::max {*}$span]
+    set bottom [tcl::mathfunc::min {*}$span]
+    paint_box metal1 $join_x $bottom [expr {$join_x + 0.4}] $top
+    lappend port_boxes $gate metal1 [list -$edge [expr {$top - 0.29}] [expr {-$edge + 0.5}] $top]
+}
+
+# Resistor array between its two banks of tracks
+
+# Unit ends, upper and lower, each in placement order
+set upper_ends {}
+set lower_ends {}
+foreach rect [dict get $geometry array ends] {
+    if {[lindex $rect 1] > 0} {lappend upper_ends $rect} else {lappend lower_ends $rect}
+}
+set upper_ends [lsort -real -index 0 $upper_ends]
+set lower_ends [lsort -real -index 0 $lower_ends]
+lassign [lindex $upper_ends 0] x1 upper_pad x2 y2
+set upper_pad [expr {($upper_pad + $y2) / 2.0}]
+lassign [lindex $lower_ends 0] x1 lower_pad x2 y2
+set lower_pad [expr {($lower_pad + $y2) / 2.0}]
+
+# Unit x of every net on each bank, with the switch nets on the lower bank
+set upper_x {}
+set lower_x {}
+set index 0
+foreach {unit upper lower} $array {
+    lassign [lindex $upper_ends $index] x1 y1 x2 y2
+    dict lappend upper_x $upper [expr {($x1 + $x2) / 2.0}]
+    lassign [lindex $lower_ends $index] x1 y1 x2 y2
+    dict lappend lower_x $lower [expr {($x1 + $x2) / 2.0}]
+    incr index
+}
+foreach device {switch_0 switch_1 switch_2} {
+    foreach end {drain source} {
+        set net [dict get $devices $device $end]
+        if {![dict exists $lower_x $net]} {dict set lower_x $net {}}
+    }
+}
+
+# A net on both banks with no spine of its own gets a jumper beside its first
+# unit, kept clear of the switch risers near the axis
+dict for {net xs} $upper_x {
+    if {[dict exists $lower_x $net] && ![dict exists $spines $net]} {
+        set jx [expr {[lindex $xs 0] - 0.945}]
+        if {abs($jx) < 6.0} {set jx [expr {$jx > 0 ? $jx + 6.0 : $jx - 6.0}]}
+        spine $net $jx 0.6
+    }
+}
+
+# Pack tracks whose spans do not meet into shared lanes, first fit from the left
+proc lanes {xs_by_net} {
+    set spans {}
+    dict for {net xs} $xs_by_net {
+        set left 1e9
+        set right -1e9
+        foreach x $xs {
+            set left [expr {min($left, $x - 0.3)}]
+            set right [expr {max($right, $x + 0.3)}]
+        }
+        if {[dict exists $::spines $net]} {
+            dict for {x entry} [dict get $::spines $net] {
+                set left [expr {min($left, $x - [lindex $entry 0] / 2.0)}]
+                set right [expr {max($right, $x + [lindex $entry 0] / 2.0)}]
+            }
+        }
+        lappend spans [list $net $left $right]
+    }
+    set lane_right {}
+    set lane_of {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set chosen -1
+        for {set lane 0} {$lane < [llength $lane_right]} {incr lane} {
+            if {[lindex $lane_right $lane] + 1.0 < $left} {
+                set chosen $lane
+                break
+            }
+        }
+        if {$chosen < 0} {
+            lappend lane_right $right
+            set chosen [expr {[llength $lane_right] - 1}]
+        } else {
+            lset lane_right $chosen $right
+        }
+        dict set lane_of $net $chosen
+    }
+    return $lane_of
+}
+
+# Stubs from unit ends down or up to their net's track
+proc bank {xs_by_net lane_of first_y step pad_y} {
+    global track_width
+    set away [expr {$step > 0 ? 1 : -1}]
+    dict for {net xs} $xs_by_net {
+        set ty [expr {$first_y + [dict get $lane_of $net] * $step}]
+        foreach x $xs {
+            paint_box metal1 [expr {$x - 0.25}] $pad_y [expr {$x + 0.25}] [expr {$ty + $away * $track_width / 2.0}]
+            via1 $x $ty 0.26 [expr {$track_width - 0.1}]
+        }
+        if {$xs eq ""} {
+            set xs [dict keys [dict get $::spines $net]]
+        }
+        connect $net [tcl::mathfunc::min {*}$xs] [expr {$ty - $track_width / 2.0}] \
+            [tcl::mathfunc::max {*}$xs] [expr {$ty + $track_width / 2.0}]
+    }
+}
+
+set upper_lanes [lanes $upper_x]
+set lower_lanes [lanes $lower_x]
+set upper_count [expr {[tcl::mathfunc::max {*}[dict values $upper_lanes]] + 1}]
+set lower_count [expr {[tcl::mathfunc::max {*}[dict values $lower_lanes]] + 1}]
+set array_bottom [expr {$y + 1.0 + $lower_count * $track_pitch + 0.8}]
+set array_y [expr {$array_bottom - [lindex [dict get $geometry array bbox] 1]}]
+set array_top [expr {$array_y + [lindex [dict get $geometry array bbox] 3]}]
+place array 0 $array_y
+bank $lower_x $lower_lanes [expr {$array_bottom - 0.8}] -$track_pitch [expr {$array_y + $lower_pad}]
+bank $upper_x $upper_lanes [expr {$array_top + 0.8}] $track_pitch [expr {$array_y + $upper_pad}]
+set y [expr {$array_top + 0.8 + $upper_count * $track_pitch}]
+puts "array lanes: $lower_count lower, $upper_count upper"
+
+# Array guard ring to ground on both sides
+lassign [dict get $geometry array ring] rx1 ry1 rx2 ry2
+foreach rx [list $rx1 $rx2] side {-1 1} {
+    mcon $rx $array_y
+    via1 $rx $array_y 0.26 0.26
+    connect vss $rx [expr {$array_y - 0.2}] $rx [expr {$array_y + 0.2}] $side
+}
+
+# Bleed transistors, two columns crossed row by row
+set y [expr {$y + 3.0}]
+set bleed_bottom $y
+set column [expr {$bleed_width / 2.0 + $column_gap / 2.0}]
+foreach order {{bleed_p bleed_n} {bleed_n bleed_p}} {
+    set y [row $y [list [lindex $order 0] -$column [lindex $order 1] $column] {out_p out_n vdd}]
+}
+set bleed_top $y
+
+# Supply rail
+set y [expr {$y + 1.5}]
+paint_box metal3 -$edge $y $edge [expr {$y + $rail}]
+foreach x [dict keys [dict get $spines vdd]] {
+    reach vdd $x $y [expr {$y + $rail}]
+}
+set cell_top [expr {$y + $rail}]
+
+# Spines
+dict for {net entries} $spines {
+    dict for {x entry} $entries {
+        lassign $entry width low high
+        if {$low > $high} continue
+        paint_box metal3 [expr {$x - $width / 2.0}] [expr {$low - 0.05}] [expr {$x + $width / 2.0}] [expr {$high + 0.05}]
+    }
+}
+
+foreach entry $cuts {
+    paint_box {*}$entry
+}
+
+# Flatten, then wells, which would clash with the pieces' own wells in a hierarchy
+flatten stage1
+load stage1
+
+# Deep n-well, with both islands cut out of its n-well
+set island_left [expr {-$island_half}]
+set island_right $island_half
+paint_box dnwell [expr {$island_left - 2.0}] [expr {$island_bottom - 2.0}] [expr {$island_right + 2.0}] [expr {$island_top + 2.0}]
+paint_box nwell [expr {$island_left - 2.4}] [expr {$island_bottom - 2.4}] [expr {$island_right + 2.4}] [expr {$island_top + 2.4}]
+set spine_left [expr {-$pair_half - $well_gap}]
+paint_box pwell $island_left $island_bottom $spine_left $island_top
+paint_box pwell $spine_left $island_bottom $pair_half $row1_top
+paint_box pwell $spine_left $row4_bottom $pair_half $island_top
+paint_box pwell [expr {-$spine_left}] $island_bottom $island_right $island_top
+paint_box pwell -$pair_half $row2_bottom [expr {-$spine_left}] $row3_top
+
+# N-well tap ring
+set r1 [expr {$island_left - 1.085}]
+set r2 [expr {$island_right + 0.915}]
+set s1 [expr {$island_bottom - 1.085}]
+set s2 [expr {$island_top + 0.915}]
+foreach {x1 y1 x2 y2} [list $r1 $s1 [expr {$r2 + 0.17}] [expr {$s1 + 0.17}] \
+        $r1 $s2 [expr {$r2 + 0.17}] [expr {$s2 + 0.17}] \
+        $r1 $s1 [expr {$r1 + 0.17}] [expr {$s2 + 0.17}] \
+        $r2 $s1 [expr {$r2 + 0.17}] [expr {$s2 + 0.17}]] {
+    paint_box nsubdiff $x1 $y1 $x2 $y2
+    paint_box locali $x1 $y1 $x2 $y2
+    paint_box nsubdiffcont [expr {min($x1 + 0.3, $x2)}] [expr {min($y1 + 0.3, $y2)}] [expr {max($x2 - 0.3, $x1)}] [expr {max($y2 - 0.3, $y1)}]
+}
+
+# One n-well over both bleed columns
+set bleed_half [expr {$bleed_width + $column_gap / 2.0}]
+paint_box nwell -$bleed_half $bleed_bottom $bleed_half $bleed_top
+
+# Port labels on metal
+proc port_label {name layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    label $name c $layer
+}
+port_label vss metal3 -$edge 0 $edge $rail
+port_label vdd metal3 -$edge [expr {$cell_top - $rail}] $edge $cell_top
+foreach net {in_p in_n out_p out_n} {
+    set x [lindex [dict keys [dict get $spines $net]] 0]
+    lassign [dict get $spines $net $x] width low high
+    port_label $net metal3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$low + 1.0}]
+}
+foreach net {pbleed ntail_stage1} {
+    lassign [dict get $spines $net 0] width low high
+    port_label $net metal3 -0.3 $low 0.3 [expr {$low + 0.6}]
+}
+foreach {gate layer rect} $port_boxes {
+    paint_box metal1 [lindex $rect 0] [lindex $rect 1] $join_x [lindex $rect 3]
+    port_label $gate $layer {*}$rect
+}
+
+# Outputs
+select top cell
+set area [box values]
+puts "stage1 size [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
+drc catchup
+drc count total
+foreach {why boxes} [drc listall why] {
+    puts "drc: $why, [llength $boxes] places, first at [lrange [lindex $boxes 0] 0 1] (internal units)"
+}
+gds write $out/stage1.gds
+quit -noprompt
