@@ -7,11 +7,15 @@
 .param frequency = 5e6
 .param amplitude = 5m
 .param tclk = 20n
-.param code_start = 200n
+.param code_start = 2u
 .param settle = 200n
 .param periods = 2
 .param dwell = {settle + periods / frequency}
 .param run_stop = {code_start + 32 * dwell}
+
+* The first code is measured 2 us into the run. The operating point is solved
+* with every tap open, and with mismatch the output offset then drifts by about
+* 1 mV over the first microsecond, which leaks into the DFT of code 0.
 
 * Timing for the post script
 .csparam frequency = {frequency}

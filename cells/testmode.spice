@@ -154,7 +154,11 @@ xrinjn10 injn_9 in_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * pin short
 xshn in_p short_on in_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=12.32 ps=12.32 $ carries only the divider mismatch current
-xshp in_p short_b in_n in_p sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=24.64 ps=24.64
+* Two PMOS back to back, their shared n-well on the middle node. A well on one
+* pin would open its drain junction on large inputs at low codes, and a well
+* on vdd leaves the gate off at ss -40 C with the pins near 1.0 V.
+xshp_p in_p short_b short_mid short_mid sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6 $ about 400 Ohm for the pair at ss -40 C and 1.62 V
+xshp_n in_n short_b short_mid short_mid sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
 * Output switches. The buffer output sits near 0.6 V, where the PMOS is weak, and
 * the NMOS alone stays under 100 Ohm against the 1 MOhm meter.
