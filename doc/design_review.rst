@@ -65,20 +65,85 @@ The gainstep architecture was reviewed before any circuit was drawn, by reading 
    * - S2
      - The bleed sources cannot give 50·RD of output resistance with 0.36 V across them and a Vdsat under 0.2 V at ss 125 C without a large drain capacitance.
      - moderate
-     - Not fixed yet. A 40-unit bleed of 8/1 units measured 33·RD at tt and 11·RD at ss 125 C, the 16/1 units now used give 37·RD and 19·RD. The code-31 spread is still inside its limit at every corner.
-     - gain31_spread at every corner. The output-resistance rule stays open in the pending list.
+     - Fixed with F7 below. With the stage outputs at 0.69 vdd the bleeds have 0.50 V across them, and units of 16/2 give 165·RD at tt and 58·RD at ss_hot, 49·RD at the ss, 125 C, low-resistor crossing.
+     - gain31_spread at every corner, and the crossing in the pending list.
    * - S3
      - Tail and bleed headroom is worst at ss, 125 C, 1.62 V with low resistors and 1.0 V common mode, a point that no corner reaches.
      - moderate
-     - Not fixed yet. At that point the tails stay in saturation, but the bleed sources sit 0.16 V above their Vdsat and HD3 at code 31 reaches -42.7 dBc.
-     - hd3_common_mode at every corner (1.0 and 1.2 V), and the crossing run in the pending list.
+     - Fixed with F3 below. At that point and a 1.0 V common mode the stage-1 tails now keep 51 mV above their edge and the bleeds 0.25 V, and HD3 at code 31 is -55.7 dBc in a hand-run deck (schematic).
+     - hd3_common_mode at every corner (1.0 and 1.2 V), and the crossings table.
    * - S4
      - The stage-1 input devices have their bodies on their own sources, so one shared p-well for the common-centroid pair would short the degeneration or unbalance the pair.
      - serious
-     - Each side of the pair is drawn in its own p-well island inside one deep n-well, and each island is modelled by its estimated junction capacitance to the deep n-well.
-     - The stage-1 layout, not yet drawn, and its LVS.
+     - Each side of the pair is drawn in its own p-well island inside one deep n-well, as two interleaved combs. The extracted islands carry 103 and 110 fF to vdd.
+     - drc and lvs of the drawn stage 1 (signoff/stage1.toml).
    * - N1
      - Each stage side has its own tail, so the noise current of every tail and bleed source reaches the output through RD undivided. Noise at code 31 came to 10.5 nV/rtHz at tt with the planned stage 2 and 11.1 nV/rtHz at ss_hot with stage 2 doubled.
      - serious
-     - Stage 2 carries 40 units per side with RD2 = 1 Ru. Every tail has a res_high_po source resistor (5 Ru a unit in stage 1, 8 Ru in stage 2) and each stage takes its tail gate from its own reference line in the bias block. The bleed units are 24/1.5.
+     - Stage 2 carries 40 units per side with RD2 = 1 Ru. Every tail has a res_high_po source resistor (5 Ru a unit, first 8 Ru in stage 2) and each stage takes its tail gate from its own reference line in the bias block. The bleed units were 24/1.5 and are now 16/2.
      - noise row at every corner, and hd3 and hd3_common_mode for the tail headroom.
+
+Review of the first circuit
+---------------------------
+
+The first circuit's netlists, benches and sign-off runs were reviewed in turn, and nine cases F1 to F9 followed. Case N2 was found while they were repaired. Each "before" figure comes from signoff sim on the first circuit's netlists (schematic), each "after" figure from signoff sim on the repaired circuit with stage 1 extracted from its layout and the other blocks as schematics, unless the row names a hand-run deck. The design notes in doc/notes give the runs behind each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each load was a single unit, whose mismatch acts on the whole load drop. Offset sigma 2.24 mV at tt (30 samples) against the 2 mV stretch row.
+     - serious
+     - Every load is three strings of three units. Offset sigma 1.32 mV (30 samples) and 1.42 mV (100 samples). A perturbation run lists the loads and tail resistors as the main terms (note on offset contributors). The 1 mV aim is not reached.
+     - offset row (stretch), and steps_mismatch on 10 samples.
+   * - F2
+     - The fine branches were about 3% too strong, so the coarse steps read 0.585 to 0.63 dB. Worst step 0.165 dB from 0.75 dB, at ff_cold.
+     - serious
+     - Stage-1 step 3 and both stage-2 branches re-ratioed from whole units, a little strong at tt because the fine gain weakens at slow and hot corners. Worst step 0.076 dB from 0.75 dB over the four corners, 0.13 dB over 10 mismatch samples.
+     - step_accuracy (0.15 dB, every corner), steps_mismatch and monotonic_mismatch (10 samples).
+   * - F3
+     - The bleeds neared triode at the swing peak and set HD3 at 125 C. -46.9 dBc at ss_hot, -46.0 dBc there at a 1.0 V common mode, -44.75 dBc at the ss, 125 C, low-resistor crossing.
+     - serious
+     - Stage outputs at 0.69 vdd, tail units of 28/2, stage-2 tails on 5 Ru a unit. -56.5 dBc at ss_hot, -55.9 dBc worst at 1.0 and 1.2 V.
+     - hd3 and hd3_common_mode at every corner, and the crossings table.
+   * - F4
+     - The start-up bench timed the core alone and printed 1.00 us, the end of the supply ramp. The first circuit's outputs settled at 4.51 us at ss_cold and -40 C.
+     - serious
+     - The figure is the latest settling of the core, the bleed gate line, both tail lines and both stage common modes, with no figure off the operating point. 5.05 us worst. The replica_open fault gives no figure at any corner.
+     - startup row at -40 and 125 C, and the replica_open and startup_open faults.
+   * - F5
+     - The test common mode of 17/28 vdd left the stage-1 tails at their edge. Test-mode error 0.158 dB at ss_hot.
+     - serious
+     - Short at 18/28 vdd and the replica gate at 47/72 vdd, 91 mV of tail headroom at the ss, 125 C, low-resistor crossing (hand-run deck). Test-mode error 0.032 dB worst, 0.106 dB over 10 mismatch samples.
+     - testmode at every corner, testmode_mismatch (10 samples), and the crossings table.
+   * - F6
+     - Noise had 10% margin before the repairs and extraction, 8.07 nV/rtHz at ss_hot.
+     - moderate
+     - Contributors listed (note on noise contributors). 7.91 nV/rtHz at ss_hot with stage 1 extracted, 12% margin.
+     - noise row at every corner.
+   * - F7
+     - The bleeds gave 37·RD of output resistance at tt and 19·RD at ss_hot against 50·RD.
+     - moderate
+     - Bleed unit 16/2 with 0.50 V across it. 165·RD at tt, 58·RD at ss_hot, 49·RD at the ss, 125 C, low-resistor crossing (hand-run operating points).
+     - gain31_spread (0.15 dB worst) and hd3, and the crossing in the pending list.
+   * - F8
+     - The hd3 bench trusted one scaling run, and a failed swing measure would have judged HD3 at 0.1 Vpp.
+     - minor
+     - Rescaling up to six times, each measure checked, and no figure unless the fundamental is 0.5 Vpp within 1%.
+     - hd3 and its measurement tests.
+   * - F9
+     - The pin short had its PMOS well on vdd and measured about 16 kOhm at ss, -40 C and 1.62 V (hand-run deck).
+     - minor
+     - Two PMOS devices back to back with their well on the middle node, so neither pin can open a junction. About 410 Ohm at that corner (hand-run deck).
+     - testmode at every corner.
+   * - N2
+     - After the F3 repair stage 2 peaked by 1.3 dB at ss_hot, because its source capacitance makes a zero with the tenfold degeneration.
+     - moderate
+     - A 0.3 pF MIM capacitor across the stage-2 outputs. Peaking 0.005 dB, bandwidth 109 MHz at ss_hot.
+     - bandwidth at every corner, and the peaking figure of ac31.

@@ -2,7 +2,7 @@
 
 gainstep is a 5-bit stepped-gain amplifier for the receive channel of an ultrasound imaging chip on SKY130. It sits between the low-noise amplifier and the channel ADC, sets its gain from -9.25 dB to +14 dB in 0.75 dB steps, and drives the 2 pF sampling capacitors of the ADC.
 
-The gain is a ratio of res_high_po resistors. A constant-gm beta multiplier makes the transconductance of every input device the inverse of a poly resistor, so each degenerated stage gains gm·RD/(1+gm·Rs) with every term set by copies of one resistor unit. An R-2R ladder gives four 6.02 dB coarse steps, stage 1 adds three 0.75 dB steps by switching its degeneration, and stage 2 adds one 3 dB step. A load replica loop in the bias block sets the PMOS bleed current beside every load so that each stage output sits at 0.78·vdd at every corner. Each stage side has its own tail over a res_high_po source resistor, fed from its own reference line in the bias block, so that the tails add little noise.
+The gain is a ratio of res_high_po resistors. A constant-gm beta multiplier makes the transconductance of every input device the inverse of a poly resistor, so each degenerated stage gains gm·RD/(1+gm·Rs) with every term set by copies of one resistor unit. An R-2R ladder gives four 6.02 dB coarse steps, stage 1 adds three 0.75 dB steps by switching its degeneration, and stage 2 adds one 3 dB step. A load replica loop in the bias block sets the PMOS bleed current beside every load so that each stage output sits at 0.69·vdd at every corner. Each stage side has its own tail over a res_high_po source resistor, fed from its own reference line in the bias block, so that the tails add little noise.
 
 ```
                         gainstep (SPICE, sky130A)
@@ -16,28 +16,48 @@ The gain is a ratio of res_high_po resistors. A constant-gm beta multiplier make
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, simulated on the schematic (no layout has been extracted yet) at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high) and ff_cold (-40 C, 1.98 V, low). Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high) and ff_cold (-40 C, 1.98 V, low). Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
 | Steps of 0.75 ± 0.3 dB, whole circuit, typical corner | at least 31 | 31 | tt |
 | Steps of 0.75 ± 0.3 dB, every corner | at least 31 | 31 | all |
-| Gain span, code 0 to 31 | at least 21 dB | 23.38 dB | ss_hot |
-| Smallest and largest step | 0.45 to 1.05 dB | 0.59 and 0.81 dB | ff_cold |
+| Gain span, code 0 to 31 | at least 21 dB | 23.30 dB | ss_hot |
+| Smallest and largest step | 0.45 to 1.05 dB | 0.674 and 0.801 dB | ff_cold, ss_hot |
+| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.076 dB | ff_cold |
 | Steps that go down | 0 | 0 | all |
-| Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.20 dB (-9.28 and +14.20 dB) | tt |
-| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.33 dB | ss_hot |
-| -3 dB bandwidth, code 31 | at least 60 MHz | 115 MHz | ss_hot |
-| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -46.9 dBc | ss_hot |
-| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -46.0 dBc | ss_hot, 1.0 V |
-| Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 8.07 nV/rtHz | ss_hot |
-| Supply power at 1.8 V | at most 12 mW | 7.61 mW | tt |
-| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.16 dB | ss_hot |
-| Input-referred offset, sigma of 30 samples (stretch) | at most 2 mV | 2.24 mV (missed) | tt |
-| Bias start-up from zero supply, -40 and 125 C | at most 10 us | 1.00 us | ss_cold, -40 C |
-| Replica loop phase margin | at least 60 deg | 85.7 deg | ss_hot |
+| Steps and reversals over 10 mismatch samples | 31 and 0 | 31 and 0 | tt |
+| Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.19 dB (-9.19 and +14.19 dB) | tt |
+| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.15 dB | ss_hot |
+| -3 dB bandwidth, code 31 | at least 60 MHz | 109 MHz | ss_hot |
+| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -56.5 dBc | ss_hot |
+| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -55.9 dBc | ss_hot, 1.2 V |
+| Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 7.91 nV/rtHz | ss_hot |
+| Supply power at 1.8 V | at most 12 mW | 7.60 mW | tt |
+| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.032 dB | ff_cold |
+| The same over 10 mismatch samples | at most 0.3 dB | 0.106 dB | tt |
+| Input-referred offset, sigma of 30 samples (stretch) | at most 2 mV | 1.32 mV | tt |
+| Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 5.05 us | ss_cold, -40 C |
+| Replica loop phase margin | at least 60 deg | 86.7 deg | ss_hot |
 
-The Verilog-A model, the logic testbench, the OpenROAD flow of the register and the drawn stage 1 are not built yet. signoff/pending lists them with every row that is not met, and CI prints that list.
+The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
+
+The Verilog-A model, the logic testbench, the OpenROAD flow of the register and the datasheet are not built yet. signoff/pending lists them with every row that is not met, and CI prints that list.
+
+## Stage 1 layout
+
+![Stage 1 layout](doc/stage1_layout.png)
+
+Stage 1 with its degeneration switch array is drawn by layout/stage1.tcl from the kit's Magic device generators, 163 by 195 um (31,556 um2). The input pair is four rows of 80 fingers in the order A B B A, each side in its own p-well island, the two islands interleaved as combs in one deep n-well. The tails and bleeds are crossed row by row. The loads, the degeneration halves and the tail resistors form one row of 70 units with a dummy at each end, mirrored about the axis, and the three switches sit on the axis below it. signoff/stage1.toml checks the drawn cell alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, and the three stage-1 steps on the extracted netlist at the four corners.
+
+| Corner | Stage-1 gain at fine1 = 000 | Steps 1, 2 and 3 |
+|---|---|---|
+| tt | 11.14 dB | 0.759, 0.771, 0.742 dB |
+| ss_cold | 11.08 dB | 0.752, 0.763, 0.734 dB |
+| ss_hot | 11.04 dB | 0.750, 0.761, 0.733 dB |
+| ff_cold | 11.18 dB | 0.764, 0.777, 0.747 dB |
+
+These figures come from `signoff run signoff/stage1.toml` on this revision (extracted layout, gain from the ladder output to the stage-1 output at 5 MHz).
 
 ## Interface
 
@@ -54,30 +74,54 @@ The Verilog-A model, the logic testbench, the OpenROAD flow of the register and 
 
 Every control is a true-polarity 0/vdd level. gain_register takes clk (the ADC sample clock, up to 80 MHz), rst_n (asserted asynchronously, released synchronously) and code[4:0], decodes the code before its flip-flops so that all eight controls change together on the rising edge, and resets to code 0. Code 31 selects tap0, fine1 = 111 and fine2 = 1.
 
-In production test the tester sets test_en, measures the output offset with the inputs shorted to 0.61·vdd, then sets test_inject with test_negative low and high, and takes the gain as the difference of the two test-pad voltages over 2·k_inj·vdd with k_inj = 8/982.
+In production test the tester sets test_en, measures the output offset with the inputs shorted to 18/28 of vdd, then sets test_inject with test_negative low and high, and takes the gain as the difference of the two test-pad voltages over 2·k_inj·vdd with k_inj = 8/968.
 
 ## Getting started
 
-You need the sky130A kit under PDK_ROOT, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the sky130A kit under PDK_ROOT, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, Magic, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 On a fresh machine, from the root of the repository:
 
 ```
-make          # builds the register and runs the whole chain at tt, printing gain and phase per code
-make check    # runs the measurement tests, then signoff run on each configuration in signoff/
+make          # builds the register and stage 1, then runs the whole chain at tt, printing gain and phase per code
+make check    # runs the tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Debian packages it uses and then calls `make check`. A whole `signoff run` takes about 3 minutes on 8 cores. While you design, `signoff sim signoff/gainstep.toml BENCH --corner tt` runs one bench at one corner.
+`.ci/run` installs the Debian packages it uses and then calls `make check`. Both configurations together take about 10 minutes on 8 cores. While you design, `signoff sim signoff/gainstep.toml BENCH --corner tt` runs one bench at one corner.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws stage 1 into build/layout/stage1.gds |
+| `make extracted` | Extracts stage 1 with `signoff extract` and merges its fingers into build/extracted/stage1_merged.spice, the netlist that the chain benches simulate |
+| `make picture` | Redraws doc/stage1_layout.png from the layout |
+| `make crossings` | Runs every bench at the corner crossings and writes doc/crossings.md, outside CI |
+
+## Configurations
+
+| Configuration | Kind | What it signs off |
+|---|---|---|
+| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode) |
+| signoff/stage1.toml | analog | The drawn stage 1 alone: DRC, LVS, extraction and its three fine steps |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit per block, maintained by hand, and the top level gainstep.spice |
+| layout | The Magic script that draws stage 1, the finger merge of its extraction, and the picture script |
 | logic | gain_register in SystemVerilog and its Icarus build for ngspice's d_cosim |
-| benches | ngspice testbenches, one per group of rows, and their measurement scripts in Tcl |
-| signoff | The configuration, the locked limits and the pending list |
-| tests | Tests of the measurement scripts, their inputs, and the planted faults |
-| doc | The design review table and one note per design failure met |
+| benches | ngspice testbenches, one per group of rows, their measurement scripts in Tcl, and the crossings runner |
+| signoff | The configurations, the locked limits and the pending list |
+| tests | Tests of the measurement scripts and the finger merge, their inputs, and the planted faults |
+| doc | The design review table, the crossings table, the layout picture and one note per design failure met |
 
-The planted faults are the start-up branch disconnected, which fails the startup row, and the tap-1 transmission gates crossed to the opposite stage-1 gates, which fails the function row through the chain's phase condition.
+The planted faults are patches that signoff applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_open | The start-up injector drains into its own gate net | startup row |
+| replica_open | The replica amplifier output is cut from the bleed gates | startup row |
+| tap1_crossed | The tap-1 transmission gates drive the opposite stage-1 gates | function row, through the chain's phase condition |
+| stage1_switch_gates | The gates of the fine1_0 and fine1_1 switches are exchanged in the layout script | LVS of the drawn stage 1 |
