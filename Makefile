@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Run the whole chain at the typical corner and print gain and phase per code
 all: logic extracted
-	signoff sim signoff/gainstep.toml chain --corner tt
+	signoff sim signoff/gainstep.toml chain --corner tt --samples 0
 	@grep '^code' build/signoff/gainstep.sim.chain/spec/chain/tt/post.log
 
 logic:
@@ -25,7 +25,7 @@ check: logic extracted test
 # Run every bench once at the corner crossings, outside CI, and write doc/crossings.md
 .PHONY: crossings
 CROSSINGS_JOBS ?= 4
-crossings: logic
+crossings: logic extracted
 	tclsh benches/crossings.tcl -jobs $(CROSSINGS_JOBS)
 
 # Draw stage 1 into build/layout/stage1.gds

@@ -105,13 +105,13 @@ The first circuit's netlists, benches and sign-off runs were reviewed in turn, a
    * - F2
      - The fine branches were about 3% too strong, so the coarse steps read 0.585 to 0.63 dB. Worst step 0.165 dB from 0.75 dB, at ff_cold.
      - serious
-     - Stage-1 step 3 and both stage-2 branches re-ratioed from whole units, a little strong at tt because the fine gain weakens at slow and hot corners. Worst step 0.076 dB from 0.75 dB over the four corners, 0.13 dB over 10 mismatch samples.
+     - Stage-1 step 3 and both stage-2 branches re-ratioed from whole units, a little strong at tt because the fine gain weakens at slow and hot corners. Worst step 0.076 dB from 0.75 dB over the four locked corners and 0.134 dB at the project's ss_hot_low corner, 0.13 dB over 10 mismatch samples.
      - step_accuracy (0.15 dB, every corner), steps_mismatch and monotonic_mismatch (10 samples).
    * - F3
      - The bleeds neared triode at the swing peak and set HD3 at 125 C. -46.9 dBc at ss_hot, -46.0 dBc there at a 1.0 V common mode, -44.75 dBc at the ss, 125 C, low-resistor crossing.
      - serious
-     - Stage outputs at 0.69 vdd, tail units of 28/2, stage-2 tails on 5 Ru a unit. -56.5 dBc at ss_hot, -55.9 dBc worst at 1.0 and 1.2 V.
-     - hd3 and hd3_common_mode at every corner, and the crossings table.
+     - Stage outputs at 0.69 vdd, tail units of 28/2, stage-2 tails on 5 Ru a unit. -56.5 dBc at ss_hot, and -54.7 dBc at the crossing, now the project's ss_hot_low corner (-55.3 and -54.2 dBc at 1.0 and 1.2 V).
+     - hd3 and hd3_common_mode at every corner, ss_hot_low included, and the crossings table.
    * - F4
      - The start-up bench timed the core alone and printed 1.00 us, the end of the supply ramp. The first circuit's outputs settled at 4.51 us at ss_cold and -40 C.
      - serious

@@ -1,0 +1,4 @@
+[[bench]]
+name = "startup"
+cell = ["bias",
+    "ladder"

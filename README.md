@@ -16,22 +16,22 @@ The gain is a ratio of res_high_po resistors. A constant-gm beta multiplier make
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high) and ff_cold (-40 C, 1.98 V, low). Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
 | Steps of 0.75 ± 0.3 dB, whole circuit, typical corner | at least 31 | 31 | tt |
 | Steps of 0.75 ± 0.3 dB, every corner | at least 31 | 31 | all |
-| Gain span, code 0 to 31 | at least 21 dB | 23.30 dB | ss_hot |
-| Smallest and largest step | 0.45 to 1.05 dB | 0.674 and 0.801 dB | ff_cold, ss_hot |
-| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.076 dB | ff_cold |
+| Gain span, code 0 to 31 | at least 21 dB | 23.21 dB | ss_hot_low |
+| Smallest and largest step | 0.45 to 1.05 dB | 0.674 and 0.884 dB | ff_cold, ss_hot_low |
+| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.134 dB | ss_hot_low |
 | Steps that go down | 0 | 0 | all |
 | Steps and reversals over 10 mismatch samples | 31 and 0 | 31 and 0 | tt |
 | Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.19 dB (-9.19 and +14.19 dB) | tt |
-| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.15 dB | ss_hot |
+| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.27 dB | ss_hot_low |
 | -3 dB bandwidth, code 31 | at least 60 MHz | 109 MHz | ss_hot |
-| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -56.5 dBc | ss_hot |
-| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -55.9 dBc | ss_hot, 1.2 V |
+| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -54.7 dBc | ss_hot_low |
+| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -54.2 dBc | ss_hot_low, 1.2 V |
 | Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 7.91 nV/rtHz | ss_hot |
 | Supply power at 1.8 V | at most 12 mW | 7.60 mW | tt |
 | Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.032 dB | ff_cold |
