@@ -9,7 +9,7 @@ xpair_n out_n in_n src_n src_n sky130_fd_pr__nfet_01v8 w=576 l=0.5 nf=160 ad=167
 * tails
 * Tail units of 28/2 keep their Vdsat near 0.16 V at ss 125 C with low
 * resistors, so the tails stay in saturation at a 1.0 V input common mode.
-* 5 Ru under each unit set the tail noise, about a seventh of a plain tail's.
+* 5 Ru under each unit, rather than the channel, set the tail noise.
 xtail_pa src_p ntail_stage1 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650 $ 20 tail units of 28/2, two halves for the model's width bins
 xtail_pb src_p ntail_stage1 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
 xtail_na src_n ntail_stage1 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650

@@ -48,7 +48,7 @@ The Verilog-A model, the logic testbench, the OpenROAD flow of the register and 
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
-Stage 1 with its degeneration switch array is drawn by layout/stage1.tcl from the kit's Magic device generators, 163 by 195 um (31,556 um2). The input pair is four rows of 80 fingers in the order A B B A, each side in its own p-well island, the two islands interleaved as combs in one deep n-well. The tails and bleeds are crossed row by row. The loads, the degeneration halves and the tail resistors form one row of 70 units with a dummy at each end, mirrored about the axis, and the three switches sit on the axis below it. signoff/stage1.toml checks the drawn cell alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, and the three stage-1 steps on the extracted netlist at the four corners.
+Stage 1 with its degeneration switch array is drawn by layout/stage1.tcl from the kit's Magic device generators, 156 by 203 um (31,556 um2). The input pair is four rows of 80 fingers in the order A B B A, each side in its own p-well island, the two islands interleaved as combs in one deep n-well. The tails and bleeds are crossed row by row. The loads, the degeneration halves and the tail resistors form one row of 70 units with a dummy at each end, mirrored about the axis, and the three switches sit on the axis below it. signoff/stage1.toml checks the drawn cell alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, and the three stage-1 steps on the extracted netlist at the four corners.
 
 | Corner | Stage-1 gain at fine1 = 000 | Steps 1, 2 and 3 |
 |---|---|---|
@@ -87,7 +87,7 @@ make          # builds the register and stage 1, then runs the whole chain at tt
 make check    # runs the tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Debian packages it uses and then calls `make check`. Both configurations together take about 10 minutes on 8 cores. While you design, `signoff sim signoff/gainstep.toml BENCH --corner tt` runs one bench at one corner.
+`.ci/run` installs the Debian packages it uses and then calls `make check`. The whole of `.ci/run` takes about 6 minutes on 8 cores. While you design, `signoff sim signoff/gainstep.toml BENCH --corner tt` runs one bench at one corner.
 
 Other targets:
 
