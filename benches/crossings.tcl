@@ -23,13 +23,14 @@ namespace eval ::crossings {
     variable slow_benches {chain offset testmode hd3 spread31}
 }
 
-# Drop a comment that starts outside a string
-proc ::crossings::strip_comment {line} {
+# Indices of the characters of a text that stand outside TOML strings
+proc ::crossings::outside_strings {text} {
+    set indices {}
     set quote ""
     set escaped 0
-    set length [string length $line]
+    set length [string length $text]
     for {set index 0} {$index < $length} {incr index} {
-        set character [string index $line $index]
+        set character [string index $text $index]
         if {$quote eq "\""} {
             if {$escaped} {
                 set escaped 0
@@ -44,7 +45,17 @@ proc ::crossings::strip_comment {line} {
             }
         } elseif {$character eq "\"" || $character eq "'"} {
             set quote $character
-        } elseif {$character eq "#"} {
+        } else {
+            lappend indices $index
+        }
+    }
+    return $indices
+}
+
+# Drop a comment that starts outside a string
+proc ::crossings::strip_comment {line} {
+    foreach index [outside_strings $line] {
+        if {[string index $line $index] eq "#"} {
             return [string range $line 0 [expr {$index - 1}]]
         }
     }
@@ -54,24 +65,9 @@ proc ::crossings::strip_comment {line} {
 # Nesting depth of brackets and braces outside strings at the end of a text
 proc ::crossings::depth {text} {
     set depth 0
-    set quote ""
-    set escaped 0
-    foreach character [split $text ""] {
-        if {$quote eq "\""} {
-            if {$escaped} {
-                set escaped 0
-            } elseif {$character eq "\\"} {
-                set escaped 1
-            } elseif {$character eq "\""} {
-                set quote ""
-            }
-        } elseif {$quote eq "'"} {
-            if {$character eq "'"} {
-                set quote ""
-            }
-        } elseif {$character eq "\"" || $character eq "'"} {
-            set quote $character
-        } elseif {$character in {[ \{}} {
+    foreach index [outside_strings $text] {
+        set character [string index $text $index]
+        if {$character in {[ \{}} {
             incr depth
         } elseif {$character in {] \}}} {
             incr depth -1
