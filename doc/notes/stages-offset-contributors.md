@@ -18,4 +18,6 @@ Each load of both stages is now three strings of three units. The contributors b
 | Followers, stage-2 pair, buffer sinks | 0.25, 0.20, 0.13 mV | 0.07, 0.06, 0.02 mV |
 | Root sum of squares | | 1.35 mV |
 
+The sign-off run measures 1.32 mV of offset sigma over its 30 samples, and a run of 100 samples gave 1.42 mV (signoff sim, stage 1 extracted, the other blocks as schematics).
+
 The degeneration, ladder and test-mode resistors carry no DC current in normal mode, so they add no offset. The remaining terms are the resistors that carry the stage currents. Arrays of four by four units for the loads would take the sum to about 1.2 mV at twice the load area, and were not drawn.
