@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test check clean
+.PHONY: all logic model test check clean
 
 # Run the whole chain at the typical corner and print gain and phase per code
 all: logic extracted
@@ -12,11 +12,18 @@ all: logic extracted
 logic:
 	$(MAKE) -C logic
 
-test:
+# Compile the Verilog-A model for ngspice
+model: build/models/gainstep.osdi
+
+build/models/gainstep.osdi: models/gainstep.va
+	mkdir -p build/models
+	openvaf models/gainstep.va -o $@
+
+test: model
 	tclsh tests/all.tcl
 
 # Sign off every configuration
-check: logic extracted test
+check: logic model extracted test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -1,0 +1,177 @@
+# Tests of the model bench and the compiled model
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches model.tcl]
+
+# Decoding of codes into control levels
+test model-controls-ends "codes 0 and 31 select the end settings" -body {
+    list [controls 0] [controls 31]
+} -result {{tap0 0 tap1 0 tap2 0 tap3 1 fine1_0 0 fine1_1 0 fine1_2 0 fine2 0} {tap0 1 tap1 0 tap2 0 tap3 0 fine1_0 1 fine1_1 1 fine1_2 1 fine2 1}}
+
+test model-controls-middle "code 14 is tap 2, fine1 011 and fine2 on" -body {
+    controls 14
+} -result {tap0 0 tap1 0 tap2 1 tap3 0 fine1_0 1 fine1_1 1 fine1_2 0 fine2 1}
+
+test model-controls-range "a code outside 0 to 31 fails" -body {
+    controls 32
+} -returnCodes error -result "code '32' is not 0 to 31"
+
+test model-code-lines "the control sources take vdd or zero" -body {
+    lindex [split [code_lines 1 1.62] \n] 4
+} -result {alter vfine1_0 dc = 1.62}
+
+# Reading of the logs
+test model-read "name = value lines are read" -body {
+    read_values "Circuit: x\nladder_db3 = -1.806921e+01\nbuffer_db = -0.092\n" {ladder_db3 buffer_db}
+} -result {ladder_db3 -1.806921e+01 buffer_db -0.092}
+
+test model-read-missing "a missing value fails" -body {
+    read_values "bias core off, v(core_rb) is 0 V, no figures\n" {ladder_db3}
+} -returnCodes error -result "expected one ladder_db3 line, found 0"
+
+test model-read-twice "a value printed twice fails" -body {
+    read_values "gain_db1 = 1.0\ngain_db1 = 2.0\n" {gain_db1}
+} -returnCodes error -result "expected one gain_db1 line, found 2"
+
+test model-read-garbled "a value that is not a number fails" -body {
+    read_values "stage2_db1 = nan\n" {stage2_db1}
+} -returnCodes error -result "stage2_db1 is 'nan', not a number"
+
+test model-read-prefix "a longer name is not taken for a shorter one" -body {
+    read_values "gain_db10 = 3.0\n" {gain_db1}
+} -returnCodes error -result "expected one gain_db1 line, found 0"
+
+# Response table, bandwidth and poles
+proc two_poles {p1 p2} {
+    set table {}
+    for {set point 0} {$point <= 120} {incr point} {
+        set frequency [expr {1e6 * 10 ** ($point / 40.0)}]
+        set db [expr {-10.0 * log10((1 + ($frequency / $p1) ** 2) * (1 + ($frequency / $p2) ** 2))}]
+        lappend table [list $frequency $db [pole_phase $p1 $p2 $frequency]]
+    }
+    return $table
+}
+
+test model-response-read "an AC table is read" -body {
+    read_response [file join $here cases model_response.txt]
+} -result {{1e6 14.19 -0.7} {5e6 14.18 -3.7} {2e8 11.0 -80.0}}
+
+test model-response-garbled "an AC table with a word in it fails" -body {
+    read_response [file join $here cases model_response_garbled.txt]
+} -returnCodes error -match glob -result "*not a number"
+
+test model-response-missing "a missing AC table fails" -body {
+    read_response [file join $here cases model_response_none.txt]
+} -returnCodes error -match glob -result "no response file *"
+
+test model-bandwidth "the -3 dB frequency of one pole is the pole" -body {
+    format %.2g [bandwidth [two_poles 1e8 1e15]]
+} -result 1e+08
+
+test model-bandwidth-flat "a response that never falls fails" -body {
+    bandwidth {{1e6 0 0} {1e7 -1 -5} {1e8 -2 -40}}
+} -returnCodes error -result "the gain never falls 3 dB"
+
+test model-poles-fit "two poles come back from their bandwidth and phase" -body {
+    set f3 1.2e8
+    set p1 1.4e8
+    set x [expr {($f3 / $p1) ** 2}]
+    set p2 [expr {$f3 / sqrt(2.0 / (1.0 + $x) - 1.0)}]
+    lassign [fit_poles $f3 [pole_phase $p1 $p2 5e6] 5e6] a b how
+    list [format %.4g $a] [format %.4g $b] [format %.4g $p2] $how
+} -match glob -result {1.4e+08 * * fitted}
+
+test model-poles-second "the second fitted pole is the one that sets the bandwidth" -body {
+    set f3 1.2e8
+    set p1 1.4e8
+    set x [expr {($f3 / $p1) ** 2}]
+    set p2 [expr {$f3 / sqrt(2.0 / (1.0 + $x) - 1.0)}]
+    lassign [fit_poles $f3 [pole_phase $p1 $p2 5e6] 5e6] a b
+    expr {abs($b / $p2 - 1) < 1e-6}
+} -result 1
+
+test model-poles-lag "more lag than two real poles gives equal poles at the bandwidth" -body {
+    lassign [fit_poles 1.2e8 -3.75 5e6] a b how
+    list [format %.4g $a] [format %.4g $b] $how [format %.2g [bandwidth [two_poles $a $b]]]
+} -result {1.865e+08 1.865e+08 equal 1.2e+08}
+
+test model-lag-inverted "an inverting response is referred to its low-frequency half turn" -body {
+    format %.2f [lag {{1e6 0 179.3} {1e7 0 176.0} {1e8 0 150.0}} 1e7]
+} -result -4.00
+
+# Cubic from the harmonics of y = x + c x^3
+proc harmonics {c amplitude phase} {
+    set first [expr {$amplitude + 0.75 * $c * $amplitude ** 3}]
+    set third [expr {0.25 * $c * $amplitude ** 3}]
+    return [list [list [expr {$first * cos($phase)}] [expr {$first * sin($phase)}]] \
+        [list [expr {$third * cos(3 * $phase)}] [expr {$third * sin(3 * $phase)}]]]
+}
+
+test model-cubic-compressing "a compressing cubic gives its HD3 and a negative sign" -body {
+    lassign [harmonics -0.1 0.25 0.7] first third
+    lassign [cubic_terms $first $third] hd3 sign amplitude
+    list [format %.2f $hd3] $sign [format %.4f $amplitude]
+} -result {-56.08 -1 0.2488}
+
+test model-cubic-expanding "an expanding cubic gives a positive sign" -body {
+    lassign [harmonics 0.1 0.25 -2.0] first third
+    lindex [cubic_terms $first $third] 1
+} -result 1
+
+# Worst difference and model card
+test model-worst "the worst difference is found in both orders" -body {
+    set results {}
+    foreach pair [list [worst_error {1.0 2.0 3.0} {1.1 2.0 2.7}] [worst_error {1.1 2.0 2.7} {1.0 2.0 3.0}]] {
+        lappend results [format %.3f [lindex $pair 0]] [lindex $pair 1]
+    }
+    set results
+} -result {0.300 2 0.300 2}
+
+test model-worst-short "unequal lists fail" -body {
+    worst_error {1.0 2.0} {1.0}
+} -returnCodes error -result "2 model gains against 1 chain gains"
+
+test model-card-missing "a missing parameter fails" -body {
+    model_card {ladder_db0 0}
+} -returnCodes error -result "parameter ladder_db1 is missing"
+
+# The compiled model with the default parameters, which are the plan's block gains
+proc run_model {code {extra {}}} {
+    set folder [makeDirectory model_run]
+    set text [join [list "* model test" ".param vdd = 1.8" [body model_behavioural.sp] \
+        ".model gainstep_model gainstep" ".control" "pre_osdi [file join $::here .. build models gainstep.osdi]" \
+        [code_lines $code 1.8] $extra "ac lin 1 5e6 5e6" \
+        "let value = mag((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" "echo \"gain = \$&value\"" ".endc" ".end"] \n]
+    set log [simulate $folder code$code $text]
+    return [dict get [read_values $log gain] gain]
+}
+
+proc run_model_db {code} {
+    return [expr {20.0 * log10([run_model $code])}]
+}
+
+test model-defaults "the default parameters give the plan's gains at codes 0 and 31" -body {
+    list [format %.2f [run_model_db 0]] [format %.2f [run_model_db 31]]
+} -result {-9.32 13.99}
+
+test model-defaults-step "one fine step of the defaults is 0.75 dB" -body {
+    format %.3f [expr {[run_model_db 2] - [run_model_db 1]}]
+} -result 0.750
+
+test model-not-thermometer "a fine1 pattern of 100 passes no signal" -body {
+    expr {[run_model 24 "alter vfine1_2 dc = 1.8"] < 1e-6}
+} -result 1
+
+test model-deck-error "an ngspice error in the log fails the run" -body {
+    simulate [makeDirectory model_error] broken "* broken deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet value = db(0 * v(a))\necho \"value = \$&value\"\n.endc\n.end"
+} -returnCodes error -match glob -result "broken.log: Error*"
+
+test model-no-environment "the command fails outside a signoff run" -body {
+    set status [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER [info nameofexecutable] [file join $here .. benches model.tcl] 2>@1} output]
+    list $status [string match "*is not set*" $output]
+} -result {1 1}
+
+cleanupTests
