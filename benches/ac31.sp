@@ -45,5 +45,11 @@ let peaking_db = peak_db - mid_db
 echo "gain31_ac_db = $&mid_db"
 echo "peaking_db = $&peaking_db"
 echo "bw_mhz = $&bw_mhz"
+
+* Write the response for the datasheet plots
+let response_deg = 180 / pi * cph((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
+set wr_singlescale
+set wr_vecnames
+wrdata ac31_response.txt gain_db response_deg
 .endc
 .end

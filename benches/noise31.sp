@@ -46,5 +46,19 @@ let onoise = onoise_spectrum
 let vn_nv = onoise / $pin_gain * 1e9
 echo output noise $&onoise V/rtHz, pin gain $pin_gain
 echo "vn_nv = $&vn_nv"
+
+* Sweep the input-referred density for the datasheet plots
+ac dec 10 1e5 1e9
+let pin_gain_sweep = mag((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
+set gain_plot = "$curplot"
+noise v(out_p,out_n) vsig_p dec 10 1e5 1e9
+
+* The single point above made noise1, so this sweep's densities are in noise2
+* and its integrated noise in noise3
+setplot noise2
+let input_nv = onoise_spectrum / {$gain_plot}.pin_gain_sweep * 1e9
+set wr_singlescale
+set wr_vecnames
+wrdata noise31_spectrum.txt input_nv
 .endc
 .end
