@@ -35,6 +35,14 @@ CROSSINGS_JOBS ?= 4
 crossings: logic extracted
 	tclsh benches/crossings.tcl -jobs $(CROSSINGS_JOBS)
 
+# Run one receive line of time-gain compensation on the model with its tt parameters
+# and write doc/tgc.md and doc/tgc.png, outside CI
+.PHONY: tgc
+tgc: model
+	command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq gnuplot-nox)
+	signoff sim signoff/gainstep.toml model --corner tt --samples 0 --out build/tgc/model
+	tclsh benches/tgc.tcl build/tgc/model/spec/model/tt/gainstep_model.spice build/tgc
+
 # Draw stage 1 into build/layout/stage1.gds
 .PHONY: layout picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,0 +1,38 @@
+* gainstep time-gain-compensation ramp on the model
+
+.param vdd = 1.8
+.param vcm = 1.1
+.param frequency = 5e6
+.param tclk = 20n
+
+* Echo at the start of the line, about 0.125 V at the output at code 0, and its decay in dB/us
+.param echo_start = 0.38
+.param decay = 0.385
+.param damping = {decay * 1e6 / (20 * log10(exp(1)))}
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Echo from the LNA, 50 Ohm per side
+vsig_p src_p 0 sin({vcm} {echo_start / 2} {frequency} 0 {damping})
+vsig_n src_n 0 sin({vcm} {-echo_start / 2} {frequency} 0 {damping})
+rsrc_p src_p in_p 50
+rsrc_n src_n in_n 50
+
+* ADC sample clock at 50 MHz
+vclk clk 0 pulse(0 {vdd} {tclk / 2} 100p 100p {tclk / 2 - 100p} {tclk})
+vrst_n rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
+
+* Gain register in Icarus, inputs and outputs most significant bit first
+aclk_code [clk rst_n code4 code3 code2 code1 code0]
++ [d_clk d_rst_n d_code4 d_code3 d_code2 d_code1 d_code0] logic_in
+aregister [d_clk d_rst_n d_code4 d_code3 d_code2 d_code1 d_code0]
++ [d_tap3 d_tap2 d_tap1 d_tap0 d_fine1_2 d_fine1_1 d_fine1_0 d_fine2] gain_register
+acontrols [d_tap3 d_tap2 d_tap1 d_tap0 d_fine1_2 d_fine1_1 d_fine1_0 d_fine2]
++ [tap3 tap2 tap1 tap0 fine1_2 fine1_1 fine1_0 fine2] logic_out
+
+.model logic_in adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 100p fall_delay = 100p)
+.model logic_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 100p t_fall = 100p)
+
+* Model of the IP
+ndut vdd 0 in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 gainstep_model
