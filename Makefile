@@ -35,6 +35,11 @@ CROSSINGS_JOBS ?= 4
 crossings: logic extracted
 	tclsh benches/crossings.tcl -jobs $(CROSSINGS_JOBS)
 
+# Take the gain register from RTL to a routed GDS and print its violations and slacks
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl
+
 # Run one receive line of time-gain compensation on the model with its tt parameters
 # and write doc/tgc.md and doc/tgc.png, outside CI
 .PHONY: tgc
