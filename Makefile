@@ -48,6 +48,12 @@ tgc: model
 	signoff sim signoff/gainstep.toml model --corner tt --samples 0 --out build/tgc/model
 	tclsh benches/tgc.tcl build/tgc/model/spec/model/tt/gainstep_model.spice build/tgc
 
+# Draw the datasheet's plots and write its tables from the last signoff run of gainstep.toml
+.PHONY: plots
+plots: picture
+	command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq gnuplot-nox)
+	tclsh doc/plots.tcl
+
 # Draw stage 1 into build/layout/stage1.gds
 .PHONY: layout picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
