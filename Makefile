@@ -48,11 +48,13 @@ tgc: model
 	signoff sim signoff/gainstep.toml model --corner tt --samples 0 --out build/tgc/model
 	tclsh benches/tgc.tcl build/tgc/model/spec/model/tt/gainstep_model.spice build/tgc
 
-# Draw the datasheet's plots and write its tables from the last signoff run of gainstep.toml
+# Draw the datasheet's plots and write its tables from the last signoff run of gainstep.toml,
+# with the layout picture from the GDS of that run
 .PHONY: plots
-plots: picture
+plots:
 	command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq gnuplot-nox)
 	tclsh doc/plots.tcl
+	klayout -zz -rd gds=build/layout/stage1.gds -rd png=doc/stage1_layout.png -rd width=600 -r layout/render.py
 
 # Draw stage 1 into build/layout/stage1.gds
 .PHONY: layout picture

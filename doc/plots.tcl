@@ -1,6 +1,8 @@
 # Datasheet plots from the last sign-off run
 
 package require csv
+package require json
+package require sha256
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -200,6 +202,22 @@ proc parameter_table {cards} {
     return [join $lines \n]
 }
 
+# Files whose contents differ from those that a sign-off report lists as its inputs
+proc changed_inputs {report root} {
+    set inputs [dict get [::json::json2dict $report] inputs]
+    if {![dict size $inputs]} {
+        error "the sign-off report lists no inputs"
+    }
+    set changed {}
+    dict for {path digest} $inputs {
+        set file [file normalize [file join $root $path]]
+        if {![file readable $file] || [::sha2::sha256 -hex -filename $file] ne $digest} {
+            lappend changed $path
+        }
+    }
+    return $changed
+}
+
 # Write rows to a data file for gnuplot
 proc write_data {path rows} {
     set channel [open $path w]
@@ -304,6 +322,11 @@ if {[info script] eq $::argv0} {
             dict set sources $name $transistors
         }
         set results [results_table [read_text [file join $spec table.md]] [read_text [file join $spec values.csv]] $sources]
+        # Refuse a run whose inputs are no longer the sources here
+        set changed [changed_inputs [read_text [file join $root build signoff gainstep report.json]] $root]
+        if {[llength $changed]} {
+            error "the last sign-off run is older than [join $changed {, }]"
+        }
         set revision [exec git -C $root rev-parse --short HEAD]
         if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
             append revision " with uncommitted changes"

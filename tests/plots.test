@@ -93,4 +93,19 @@ test plots-parameter-table "corners with other parameters fail" -body {
     parameter_table {tt {a 1 b 2} ss_hot {a 1}}
 } -returnCodes error -result "the model card of ss_hot has other parameters"
 
+test plots-inputs "inputs that changed since the run are named" -body {
+    set folder [makeDirectory plots_inputs]
+    foreach {name text} {a.txt alpha b.txt beta} {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set alpha [::sha2::sha256 -hex alpha]
+    changed_inputs "{\"inputs\": {\"a.txt\": \"$alpha\", \"b.txt\": \"$alpha\", \"c.txt\": \"$alpha\"}}" $folder
+} -result {b.txt c.txt}
+
+test plots-inputs-none "a report without inputs fails" -body {
+    changed_inputs {{"inputs": {}}} /tmp
+} -returnCodes error -result "the sign-off report lists no inputs"
+
 cleanupTests

@@ -16,7 +16,7 @@ The gain is a ratio of res_high_po resistors. A constant-gm beta multiplier make
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
@@ -39,10 +39,15 @@ Every figure below comes from `signoff run signoff/gainstep.toml` on this revisi
 | Input-referred offset, sigma of 30 samples (stretch) | at most 2 mV | 1.32 mV | tt |
 | Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 5.05 us | ss_cold, -40 C |
 | Replica loop phase margin | at least 60 deg | 86.7 deg | ss_hot |
+| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.0076 dB | ss_cold, ss_hot |
+| Gain register testbench failures (Icarus, and the register driving the model in ngspice) | 0 | 0 | |
+| Register outputs unknown in reset (Icarus) | 0 | 0 | |
+| Routing, DRC and antenna violations of the routed register | 0 | 0 | |
+| Worst setup and hold slack of the register, 80 MHz, slow and fast libraries, 5% derate | at least 0 ns | 5.208 and 0.157 ns | slow, fast |
 
 The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
 
-The Verilog-A model, the logic testbench, the OpenROAD flow of the register and the datasheet are not built yet. signoff/pending lists them with every row that is not met, and CI prints that list.
+doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
 ## Stage 1 layout
 
@@ -78,7 +83,7 @@ In production test the tester sets test_en, measures the output offset with the 
 
 ## Getting started
 
-You need the sky130A kit under PDK_ROOT, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, Magic, tclsh with tcltest, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+You need the sky130A kit under PDK_ROOT, ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, OpenVAF, Magic, KLayout, the OpenROAD flow scripts under FLOW_HOME with OpenROAD and Yosys, tclsh with tcltest and tcllib, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 On a fresh machine, from the root of the repository:
 
@@ -97,12 +102,16 @@ Other targets:
 | `make extracted` | Extracts stage 1 with `signoff extract` and merges its fingers into build/extracted/stage1_merged.spice, the netlist that the chain benches simulate |
 | `make picture` | Redraws doc/stage1_layout.png from the layout |
 | `make crossings` | Runs every bench at the corner crossings and writes doc/crossings.md, outside CI |
+| `make model` | Compiles the Verilog-A model to build/models/gainstep.osdi |
+| `make flow` | Takes the gain register through the OpenROAD flow to a routed GDS in build/flow and prints its violations and slacks |
+| `make tgc` | Extracts the model parameters at tt, runs one receive line of time-gain compensation on the model and writes doc/tgc.md and doc/tgc.png, outside CI |
+| `make plots` | Draws the datasheet's plots in doc/plots and writes its results and parameter tables from the last `signoff run signoff/gainstep.toml`, outside CI (installs gnuplot when it is missing) |
 
 ## Configurations
 
 | Configuration | Kind | What it signs off |
 |---|---|---|
-| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode) |
+| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, the model against the transistors, the register's testbenches and flow, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode) |
 | signoff/stage1.toml | analog | The drawn stage 1 alone: DRC, LVS, extraction and its three fine steps |
 
 ## Layout of the repository
@@ -112,10 +121,12 @@ Other targets:
 | cells | One SPICE subcircuit per block, maintained by hand, and the top level gainstep.spice |
 | layout | The Magic script that draws stage 1, the finger merge of its extraction, and the picture script |
 | logic | gain_register in SystemVerilog and its Icarus build for ngspice's d_cosim |
+| models | The Verilog-A behavioural model |
+| flow | The OpenROAD flow configuration and constraints of gain_register, and the script that runs it and reads its figures |
 | benches | ngspice testbenches, one per group of rows, their measurement scripts in Tcl, and the crossings runner |
 | signoff | The configurations, the locked limits and the pending list |
-| tests | Tests of the measurement scripts and the finger merge, their inputs, and the planted faults |
-| doc | The design review table, the crossings table, the layout picture and one note per design failure met |
+| tests | Tests of the measurement scripts and the finger merge, their inputs, the register's testbenches and the planted faults |
+| doc | The datasheet and its plot generator, the TGC record, the design review table, the crossings table, the layout picture and one note per design failure met |
 
 The planted faults are patches that signoff applies to a copy of the project:
 
@@ -125,3 +136,5 @@ The planted faults are patches that signoff applies to a copy of the project:
 | replica_open | The replica amplifier output is cut from the bleed gates | startup row |
 | tap1_crossed | The tap-1 transmission gates drive the opposite stage-1 gates | function row, through the chain's phase condition |
 | stage1_switch_gates | The gates of the fine1_0 and fine1_1 switches are exchanged in the layout script | LVS of the drawn stage 1 |
+| fine_controls_swapped | fine2 and fine1_2 are exchanged at the top level, every block intact | model_gain row, since the block gains no longer add up to the chain's |
+| fine1_order | The fine1 thermometer is written in reverse bit order in the register | logic_bench row |
