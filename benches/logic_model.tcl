@@ -131,7 +131,56 @@ proc ::logic_model::count_failures {schedule table tolerance} {
     return $failures
 }
 
-# Build the register and the model, run the deck, and count the failed checks
+# Compile the register for d_cosim and the model into a folder
+proc ::logic_model::build {folder} {
+    variable root
+    set image [file join $folder gain_register_cosim.vvp]
+    exec iverilog -g2012 -Wall -s gain_register_cosim -o $image \
+        [file join $root logic gain_register.sv] [file join $root logic gain_register_cosim.sv] 2>@1
+    set osdi [file join $folder gainstep.osdi]
+    exec openvaf [file join $root models gainstep.va] -o $osdi 2>@1
+    return [list $image $osdi]
+}
+
+# Run a transient of a bench body with the register and the model, and read
+# the differential input and output at a uniform step
+proc ::logic_model::transient {folder name body lines step stop} {
+    lassign [build $folder] image osdi
+    set deck [file join $folder $name.sp]
+    set data [file join $folder $name.txt]
+    set channel [open $deck w]
+    puts $channel $body
+    puts $channel $lines
+    puts $channel ".model gain_register d_cosim simulation = \"ivlng\" sim_args = \[\"$image\"\]"
+    puts $channel ".control"
+    puts $channel "set num_threads = 1"
+    puts $channel "pre_osdi $osdi"
+    puts $channel "save in_p in_n out_p out_n"
+    puts $channel "tran $step [format %.6g $stop] 0 $step"
+    puts $channel "linearize"
+    puts $channel "let input = v(in_p) - v(in_n)"
+    puts $channel "let output = v(out_p) - v(out_n)"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel "wrdata $data input output"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    set status [catch {exec ngspice -b $deck </dev/null 2>@1} log]
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $log
+    close $channel
+    if {$status} {
+        error "ngspice failed on $name.sp, see $name.log"
+    }
+    if {[regexp -nocase -line {^error\y.*$} $log line]} {
+        error "$name.log: $line"
+    }
+    return [dft::read_table $data {input output}]
+}
+
+# Run the code sequence and count the failed checks
 proc ::logic_model::run {folder} {
     variable root
     variable sequence
@@ -139,55 +188,14 @@ proc ::logic_model::run {folder} {
     variable cycles
     variable tolerance
 
-    puts "logic: compiling the register for d_cosim and the model"
-    set image [file join $folder gain_register_cosim.vvp]
-    exec iverilog -g2012 -Wall -s gain_register_cosim -o $image \
-        [file join $root logic gain_register.sv] [file join $root logic gain_register_cosim.sv] 2>@1
-    set osdi [file join $folder gainstep.osdi]
-    exec openvaf [file join $root models gainstep.va] -o $osdi 2>@1
-
-    set vdd 1.8
     set plan [schedule $sequence $period $cycles]
     set stop [expr {[llength $sequence] * $cycles * $period}]
-
     set channel [open [file join $root benches logic_model.sp] r]
     set body [read $channel]
     close $channel
 
-    set deck [file join $folder logic_model.sp]
-    set channel [open $deck w]
-    puts $channel $body
-    puts $channel "* Reset and code sequence"
-    puts $channel [sources $plan $vdd]
-    puts $channel ".model gain_register d_cosim simulation = \"ivlng\" sim_args = \[\"$image\"\]"
-    puts $channel ".control"
-    puts $channel "set num_threads = 1"
-    puts $channel "pre_osdi $osdi"
-    puts $channel "save in_p in_n out_p out_n"
-    puts $channel "tran 0.1n [format %.6g $stop] 0 0.1n"
-    puts $channel "linearize"
-    puts $channel "let input = v(in_p) - v(in_n)"
-    puts $channel "let output = v(out_p) - v(out_n)"
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "wrdata [file join $folder logic_model.txt] input output"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
-
     puts "logic: simulating the register and the model over [llength $sequence] segments"
-    set status [catch {exec ngspice -b $deck </dev/null 2>@1} log]
-    set channel [open [file join $folder logic_model.log] w]
-    puts $channel $log
-    close $channel
-    if {$status} {
-        error "ngspice failed on logic_model.sp, see logic_model.log"
-    }
-    if {[regexp -nocase -line {^error\y.*$} $log line]} {
-        error "logic_model.log: $line"
-    }
-
-    set table [dft::read_table [file join $folder logic_model.txt] {input output}]
+    set table [transient $folder logic_model $body "* Reset and code sequence\n[sources $plan 1.8]" 0.1n $stop]
     set failures [count_failures $plan $table $tolerance]
     puts "logic: model run, [llength $plan] checks, $failures failed"
     return $failures

@@ -1,7 +1,7 @@
 # Time-gain-compensation record on the model
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches post dft.tcl]
+source [file join $root benches logic_model.tcl]
 
 set frequency 5e6
 set period 20e-9
@@ -131,15 +131,7 @@ if {[info script] eq $::argv0} {
     file mkdir $folder
 
     if {[catch {
-        # Build the register and the model
-        puts "tgc: compiling the register for d_cosim and the model"
-        set image [file join $folder gain_register_cosim.vvp]
-        exec iverilog -g2012 -Wall -s gain_register_cosim -o $image \
-            [file join $root logic gain_register.sv] [file join $root logic gain_register_cosim.sv] 2>@1
-        set osdi [file join $folder gainstep.osdi]
-        exec openvaf [file join $root models gainstep.va] -o $osdi 2>@1
-
-        # Write the deck with the code ramp and this card
+        # Run the code ramp with this card
         set cycles [code_cycles $decay $step_db $period]
         set stop [expr {[lindex $cycles end] * $period + $hold}]
         set channel [open [file join $root benches tgc.sp] r]
@@ -149,39 +141,10 @@ if {[info script] eq $::argv0} {
         set parameters [read $channel]
         close $channel
 
-        set deck [file join $folder tgc.sp]
-        set channel [open $deck w]
-        puts $channel $body
-        puts $channel "* Code ramp"
-        puts $channel [code_sources $cycles $period 1.8]
-        puts $channel $parameters
-        puts $channel ".model gain_register d_cosim simulation = \"ivlng\" sim_args = \[\"$image\"\]"
-        puts $channel ".control"
-        puts $channel "set num_threads = 1"
-        puts $channel "pre_osdi $osdi"
-        puts $channel "save in_p in_n out_p out_n"
-        puts $channel "tran 2n [format %.6g $stop] 0 2n"
-        puts $channel "linearize"
-        puts $channel "let input = v(in_p) - v(in_n)"
-        puts $channel "let output = v(out_p) - v(out_n)"
-        puts $channel "set wr_singlescale"
-        puts $channel "set wr_vecnames"
-        puts $channel "wrdata [file join $folder tgc_data.txt] input output"
-        puts $channel ".endc"
-        puts $channel ".end"
-        close $channel
-
         puts "tgc: simulating [format %.1f [expr {$stop * 1e6}]] us of one receive line"
-        set status [catch {exec ngspice -b $deck </dev/null 2>@1} log]
-        set channel [open [file join $folder tgc.log] w]
-        puts $channel $log
-        close $channel
-        if {$status || [regexp -nocase -line {^error\y.*$} $log]} {
-            error "ngspice failed on tgc.sp, see tgc.log"
-        }
+        set table [::logic_model::transient $folder tgc $body "* Code ramp\n[code_sources $cycles $period 1.8]\n$parameters" 2n $stop]
 
         # Measure the envelope period by period
-        set table [dft::read_table [file join $folder tgc_data.txt] {input output}]
         set rows [envelope $table $frequency $decay $first_db $settle]
         lassign [summary $rows] worst rms low high
         set codes [per_code $rows $cycles $period]
