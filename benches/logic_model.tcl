@@ -1,6 +1,7 @@
 # Gain register driving the model in ngspice
 
 source [file join [file dirname [file normalize [info script]]] post dft.tcl]
+source [file join [file dirname [file normalize [info script]]] post ngspice.tcl]
 
 namespace eval ::logic_model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -167,16 +168,7 @@ proc ::logic_model::transient {folder name body lines step stop} {
     puts $channel ".end"
     close $channel
 
-    set status [catch {exec ngspice -b $deck </dev/null 2>@1} log]
-    set channel [open [file join $folder $name.log] w]
-    puts $channel $log
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name.sp, see $name.log"
-    }
-    if {[regexp -nocase -line {^error\y.*$} $log line]} {
-        error "$name.log: $line"
-    }
+    ::ngspice::run $folder $name
     return [dft::read_table $data {input output}]
 }
 

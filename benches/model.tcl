@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches post dft.tcl]
+source [file join $root benches post ngspice.tcl]
 
 set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
@@ -273,17 +274,7 @@ proc simulate {folder name text} {
     close $channel
 
     puts "model: simulating $name"
-    set status [catch {exec ngspice -b $deck </dev/null 2>@1} log]
-    set channel [open [file join $folder $name.log] w]
-    puts $channel $log
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name.sp, see $name.log"
-    }
-    if {[regexp -nocase -line {^error\y.*$} $log line]} {
-        error "$name.log: $line"
-    }
-    return $log
+    return [::ngspice::run $folder $name]
 }
 
 # Deck of the transistor chain with a control section
