@@ -1,6 +1,6 @@
 * gainstep bias
 
-.subckt bias vdd vss nbias ntail_stage1 ntail_stage2 pbleed_ota pbleed_rep
+.subckt bias vdd vss nbias ntail_stage1 ntail_stage2 pbleed_ota pbleed_rep loop_ref pd
 
 * beta multiplier, K = 4
 xcore_narrow core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.5 nf=4 ad=2.088 as=3.132 pd=15.56 ps=23.34 $ one input-pair unit
@@ -8,6 +8,15 @@ xcore_wide core_p core_n core_rb core_rb sky130_fd_pr__nfet_01v8 w=57.6 l=0.5 nf
 Cwell_core core_rb vdd 55f $ estimated island to deep n-well junction, 160 um2
 xcore_pdiode core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ long L for output resistance, wide for headroom at 1.62 V
 xcore_pmirror core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* power-down inverter
+xpd_invn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpd_invp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* Park the core at zero current, core_p at vdd and core_n at vss, which is
+* the state that the start-up branch leaves from when pd falls.
+xpd_core_p core_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ l=0.5 keeps its leakage out of the core at 125 C
+xpd_core_n core_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * RB = 3 Ru + Ru/3 for 20 uA per unit at tt, where 4 Ru gave 16.6 uA
 xrb1 core_rb rb_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -18,9 +27,10 @@ xrb5 rb_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrb6 rb_3 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * start-up
-xstart_pullup start_sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA
+xstart_pullup start_sense pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA, off in power-down
 xstart_sense start_sense core_n vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ one finger of the unit, outpulls the pull-up once the core runs
 xstart_inject start_drain start_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_start start_sense pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ holds the injector off while the core is parked
 
 * Sense the start-up current across a copy of RB, so that V(core_p) - V(start_drain)
 * over V(core_rb) is its ratio to the core current at any corner.
@@ -57,10 +67,13 @@ xntail_stage2_r4 ntail_stage2_r_3 ntail_stage2_r_4 vss sky130_fd_pr__res_high_po
 xntail_stage2_r5 ntail_stage2_r_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage2_bypass ntail_stage2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
-* Divider, 72 Ru: rep_ref = 50/72 vdd, rep_gate = 47/72 vdd. The stage
-* outputs sit at 0.69 vdd, because at 0.78 vdd the bleeds neared triode at
-* the swing peaks and set HD3 at 125 C.
-xdivider1 vdd divider_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* Divider, 72 Ru: rep_ref = 50/72 vdd, rep_gate = 47/72 vdd, loop_ref = 12/72
+* vdd. The stage outputs sit at 0.69 vdd, because at 0.78 vdd the bleeds
+* neared triode at the swing peaks and set HD3 at 125 C.
+* The divider is cut at vdd rather than at vss, so that in power-down every
+* tap, loop_ref included, rests at vss with the other bias lines.
+xpd_divider divider_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28 $ moves rep_ref by under 1 mV at every corner
+xdivider1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider2 divider_1 divider_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider3 divider_2 divider_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider4 divider_3 divider_4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -119,8 +132,8 @@ xdivider56 divider_55 divider_56 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider57 divider_56 divider_57 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider58 divider_57 divider_58 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider59 divider_58 divider_59 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider60 divider_59 divider_60 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xdivider61 divider_60 divider_61 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider60 divider_59 loop_ref vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xdivider61 loop_ref divider_61 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider62 divider_61 divider_62 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider63 divider_62 divider_63 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider64 divider_63 divider_64 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -194,6 +207,12 @@ xota_casc_p ota_mirror vss ota_fold_p vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 
 xota_casc_n pbleed_ota vss ota_fold_n vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xota_diode ota_mirror ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xota_sink pbleed_ota ota_mirror vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+
+* power-down clamps on the bias lines
+xpd_nbias nbias pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ discharges about 9 pF of follower sink gates in under 10 ns
+xpd_ntail_stage1 ntail_stage1 pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xpd_ntail_stage2 ntail_stage2 pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xpd_pbleed pbleed_ota pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ bleeds off, about 25 pF of gates in 0.1 to 0.15 us
 
 * The bleed gates of both stages (about 22 pF) add to this capacitor at the
 * dominant pole. Without them the loop keeps only about 56 degrees of margin.
