@@ -11,9 +11,9 @@ vsig_n src_n cm dc 0 ac -0.5
 rsrc_p src_p in_p 50 noisy=0
 rsrc_n src_n in_n 50 noisy=0
 
-* code 31, normal mode
+* code 31, normal mode (oc_en high, test_en and pd low)
 vhigh high 0 {vdd}
-xdut vdd 0 in_p in_n out_p out_n test_p test_n high 0 0 0 high high high high 0 0 0 gainstep
+xdut vdd 0 in_p in_n out_p out_n test_p test_n high 0 0 0 high high high high 0 0 0 high 0 gainstep
 
 * ADC sampling capacitors and test pads
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33

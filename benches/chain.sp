@@ -34,9 +34,9 @@ vsource_n source_n 0 sin({vcm} {-amplitude} {frequency})
 rsource_p source_p in_p 50 noisy=0
 rsource_n source_n in_n 50 noisy=0
 
-* Device under test, test mode off
+* Device under test, normal mode (oc_en high, test_en and pd low)
 xdut vdd 0 in_p in_n out_p out_n test_p test_n
-+ tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 0 0 0 gainstep
++ tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 0 0 0 vdd 0 gainstep
 
 * ADC sampling capacitors, 2.0 pF each
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33

@@ -11,9 +11,11 @@ vcm cm 0 {vcm}
 rsrc_p cm in_p 50
 rsrc_n cm in_n 50
 
-* code 31, normal mode, loop opened at the bleed gates
+* code 31, normal mode (oc_en high, test_en and pd low), replica loop opened at
+* the bleed gates, offset loop closed through correction_p and correction_n
 vhigh high 0 {vdd}
-xdut vdd 0 in_p in_n out_p out_n test_p test_n high 0 0 0 high high high high 0 0 0 pbleed_ota pbleed gainstep_open
+xdut vdd 0 in_p in_n out_p out_n test_p test_n high 0 0 0 high high high high 0 0 0 high 0
++ pbleed_ota pbleed correction_p correction_n correction_p correction_n gainstep_open
 
 * Probe from the amplifier output to the bleed gates, with a series voltage and
 * a shunt current injection. Both are 0 V and 0 A at DC, so the operating point

@@ -26,12 +26,13 @@ vfine0 fine1_0 0 0
 vfine1 fine1_1 0 0
 vfine2 fine1_2 0 0
 
-* Bias with the replica loop closed, then ladder, stage 1, stage 2 and buffer
-xbias vdd 0 nbias ntail_stage1 ntail_stage2 pbleed pbleed bias
+* Bias with the replica loop closed, then ladder, stage 1, stage 2 and buffer,
+* all powered up (pd low)
+xbias vdd 0 nbias ntail_stage1 ntail_stage2 pbleed pbleed loop_ref 0 bias
 xladder vdd 0 in_p in_n g_p g_n tap0 0 0 0 ladder
 xstage1 vdd 0 g_p g_n s1_p s1_n ntail_stage1 pbleed fine1_0 fine1_1 fine1_2 stage1
 xstage2 vdd 0 s1_p s1_n s2_p s2_n ntail_stage2 pbleed 0 stage2
-xbuffer vdd 0 s2_p s2_n out_p out_n nbias buffer
+xbuffer vdd 0 s2_p s2_n out_p out_n nbias 0 buffer
 
 * ADC sampling capacitors, 2.0 pF each
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33

@@ -34,9 +34,10 @@ vtest_en test_en 0 0
 vtest_inject test_inject 0 0
 vtest_negative test_negative 0 0
 
-* Device under test
+* Device under test with the offset loop on (oc_en high, pd low). test_en and
+* test_inject are switched per leg, and test_inject forces the loop off inside.
 xdut vdd 0 in_p in_n out_p out_n test_p test_n
-+ tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 test_en test_inject test_negative gainstep
++ tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 test_en test_inject test_negative vdd 0 gainstep
 
 * ADC sampling capacitors, 2.0 pF each
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33

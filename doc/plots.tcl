@@ -318,7 +318,8 @@ if {[info script] eq $::argv0} {
             flow_violations "routed register" flow_setup "routed register" flow_hold "routed register"]
         foreach name {function_typical function span step_min step_max monotonic gain31_spread bandwidth hd3 noise
                 power testmode offset startup stability gain_nominal step_accuracy steps_mismatch monotonic_mismatch
-                testmode_mismatch hd3_common_mode} {
+                testmode_mismatch hd3_common_mode oc_corner_low oc_corner_high oc_inband oc_residual oc_range
+                oc_settle oc_phase_margin oc_loop_gain overload_recovery pd_current wake wake_offset} {
             dict set sources $name $transistors
         }
         set results [results_table [read_text [file join $spec table.md]] [read_text [file join $spec values.csv]] $sources]

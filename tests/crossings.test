@@ -9,238 +9,6 @@ set script [file join $root benches crossings.tcl]
 set cases [file join $here cases]
 source $script
 
-proc spec {args} {
-    return [dict create {*}$args]
-}
-
-# Configuration reading
-
-test crossings-config-known "a configuration and its include give their tables" -body {
-    set records [::crossings::read_config tests/cases/crossings_config.toml $root]
-    set specs [::crossings::tables $records spec]
-    set benches [::crossings::tables $records bench]
-    set common [lindex $specs 6]
-    set startup [lindex $benches end]
-    foreach record $records {
-        if {[dict get $record table] eq "models"} {
-            set models $record
-        }
-    }
-    list [llength [lrange $specs 0 6]] [lmap bench $benches {dict get $bench name}] \
-        [dict get $common name] [dict get $common at] [dict get $common stretch] \
-        [dict get $startup cell] [dict get $models values no_liberty] \
-        [dict get [lindex $specs 1] max] [dict get [lindex $specs 3] corners]
-} -result {7 {chain ac31 hd3 noise31 power loop offset startup} hd3_common_mode {vcm {1.0 1.2}} true {bias ladder} {a test configuration, # not a comment} -45 tt}
-
-test crossings-config-garbled "a line that is not key = value fails" -body {
-    ::crossings::read_config tests/cases/crossings_garbled.toml $root
-} -returnCodes error -match glob -result "*crossings_garbled.toml:5: cannot read 'deck benches/ac31.sp'"
-
-test crossings-config-unclosed "an array that never closes fails" -body {
-    ::crossings::read_config tests/cases/crossings_unclosed.toml $root
-} -returnCodes error -match glob -result "*never closed*"
-
-test crossings-config-lost-include "a missing include fails" -body {
-    ::crossings::read_config tests/cases/crossings_lost_include.toml $root
-} -returnCodes error -match glob -result "no configuration *crossings_nowhere.toml"
-
-test crossings-config-missing "a missing configuration fails" -body {
-    ::crossings::read_config tests/cases/crossings_absent.toml $root
-} -returnCodes error -match glob -result "no configuration *"
-
-test crossings-config-bad-value "a bare word value fails" -body {
-    ::crossings::parse_value {maybe} 0
-} -returnCodes error -result "cannot read value 'maybe'"
-
-test crossings-bench-rows "rows are found by their figure's bench" -body {
-    set records [::crossings::read_config tests/cases/crossings_config.toml $root]
-    set specs [::crossings::tables $records spec]
-    list [lmap row [::crossings::bench_rows $specs hd3] {dict get $row name}] \
-        [llength [::crossings::bench_rows $specs hd]] [llength [::crossings::bench_rows $specs spread31]]
-} -result {{hd3 hd3_common_mode} 0 0}
-
-test crossings-plan-mixed "mismatch rows are left out beside corner rows" -body {
-    set records [::crossings::read_config tests/cases/crossings_config.toml $root]
-    lassign [::crossings::bench_plan [::crossings::tables $records spec] chain] rows options left_out
-    list [lmap row $rows {dict get $row name}] $options $left_out
-} -result {function {--samples 0} steps_mismatch}
-
-test crossings-plan-sampled "a bench with only mismatch rows keeps its samples" -body {
-    set records [::crossings::read_config tests/cases/crossings_config.toml $root]
-    lassign [::crossings::bench_plan [::crossings::tables $records spec] offset] rows options left_out
-    list [lmap row $rows {dict get $row name}] $options $left_out
-} -result {offset {} {}}
-
-test crossings-plan-plain "a bench without mismatch rows runs as it is" -body {
-    set records [::crossings::read_config tests/cases/crossings_config.toml $root]
-    lassign [::crossings::bench_plan [::crossings::tables $records spec] hd3] rows options left_out
-    list [lmap row $rows {dict get $row name}] $options $left_out
-} -result {{hd3 hd3_common_mode} {} {}}
-
-# Limits and notes
-
-test crossings-limit-min "a lower bound" -body {
-    ::crossings::limit_text [spec name bandwidth min 60]
-} -result "at least 60"
-
-test crossings-limit-max "an upper bound keeps its sign" -body {
-    ::crossings::limit_text [spec name hd3 max -45]
-} -result "at most -45"
-
-test crossings-limit-both "both bounds" -body {
-    ::crossings::limit_text [spec name step min 0.45 max 1.05]
-} -result "0.45 to 1.05"
-
-test crossings-limit-none "a row without a bound fails" -body {
-    ::crossings::limit_text [spec name loose]
-} -returnCodes error -result "row loose has neither min nor max"
-
-test crossings-note "corners, own points and stretch are noted" -body {
-    ::crossings::row_note [spec name offset corners {tt ss_hot} at {temp {-40 125}} stretch true]
-} -result "stated at tt, ss_hot only; own points temp -40, 125; stretch row"
-
-# Points of each bench
-
-test crossings-points "common mode benches run at three points, startup at the crossing's temperature" -body {
-    set crossing {ss_hot_1v62_low ss 1.62 125 low}
-    list [::crossings::points hd3 $crossing] [::crossings::points startup $crossing] \
-        [::crossings::points spread31 $crossing] [::crossings::points power $crossing]
-} -result {{vcm=1.0 vcm=1.1 vcm=1.2} temp=125 vcm=1.1 vcm=1.1}
-
-# Reading what signoff printed
-
-test crossings-parse-met "a met row gives its value and netlist" -body {
-    set rows [::crossings::parse_output "hd3 ss_hot vcm=1.0: core=0.057, hd3_dbc=-54.84\nrow hd3, met on the schematic: -54.84 dBc (at most -45) at ss_hot vcm=1.0\nNot a sign-off."]
-    dict get $rows hd3
-} -result {status met value -54.84 netlist {the schematic} detail {}}
-
-test crossings-parse-missed "a missed row keeps its value as printed" -body {
-    set rows [::crossings::parse_output "row offset, missed on the schematic: 2.102471 mV (at most 2) at ss_cold, sigma of 30 samples"]
-    list [dict get $rows offset status] [dict get $rows offset value]
-} -result {missed 2.102471}
-
-test crossings-parse-none "a row that was not measured has no value and keeps the reason" -body {
-    set rows [::crossings::parse_output "row bandwidth, not measured: 1 of 1 runs gave no value: at tt, the measure bw_hz found nothing"]
-    list [dict get $rows bandwidth status] [dict get $rows bandwidth value] [dict get $rows bandwidth detail]
-} -result {none {} {1 of 1 runs gave no value: at tt, the measure bw_hz found nothing}}
-
-test crossings-parse-two "two rows are told apart" -body {
-    set rows [::crossings::parse_output "row hd3, missed on the schematic: -44.75 dBc (at most -45) at x\nrow hd3_common_mode, met on the schematic: -46.1 dBc (at most -45) at x"]
-    list [dict get $rows hd3 status] [dict get $rows hd3 value] [dict get $rows hd3_common_mode status] [dict get $rows hd3_common_mode value]
-} -result {missed -44.75 met -46.1}
-
-test crossings-parse-empty "output without row lines gives no rows" -body {
-    ::crossings::parse_output "ac31 tt: no line 'name = number' was printed"
-} -result {}
-
-test crossings-parse-nan "a value that is not a number fails" -body {
-    ::crossings::parse_output "row power, met on the schematic: nan mW (at most 12) at tt"
-} -returnCodes error -result "row power: value 'nan' is not a number"
-
-test crossings-parse-unknown "a row line of another form fails" -body {
-    ::crossings::parse_output "row power, waived: see the list"
-} -returnCodes error -result "cannot read 'row power, waived: see the list'"
-
-test crossings-parse-twice "a row printed twice fails" -body {
-    ::crossings::parse_output "row hd3, met on the schematic: -50 dBc\nrow hd3, met on the schematic: -51 dBc"
-} -returnCodes error -result "row hd3 printed twice"
-
-test crossings-closing "the closing line gives the netlists" -body {
-    ::crossings::closing_netlists "row power, met on the schematic: 7 mW\nNot a sign-off. Schematic of bias, ladder, stage2, buffer, testmode; runs in build/x/spec"
-} -result "Schematic of bias, ladder, stage2, buffer, testmode"
-
-test crossings-closing-missing "no closing line gives nothing" -body {
-    ::crossings::closing_netlists "Traceback (most recent call last):"
-} -result ""
-
-test crossings-inputs "the configuration's files and its cells' netlists are watched" -body {
-    ::crossings::input_files [::crossings::read_config tests/cases/crossings_config.toml $root] $root
-} -result {tests/cases/crossings_cell.spice tests/cases/crossings_config.toml tests/cases/crossings_limits.toml}
-
-test crossings-changed "files written, added and removed are listed once each" -body {
-    set before [dict create a.spice {100 10} b.spice {100 20} c.spice {100 30}]
-    set after [dict create a.spice {100 10} b.spice {100 21} d.spice {105 5}]
-    list [::crossings::changed_between $before $after] [::crossings::changed_between $after $before] \
-        [::crossings::changed_between $before $before]
-} -result {{b.spice c.spice d.spice} {b.spice c.spice d.spice} {}}
-
-test crossings-snapshot "a snapshot holds the files under a folder" -setup {
-    set folder [makeDirectory crossings_snapshot]
-    file mkdir [file join $folder inner]
-    makeFile "abc" [file join $folder inner one.spice]
-} -body {
-    set found [::crossings::snapshot [list $folder [file join $folder absent]]]
-    list [dict keys $found] [lindex [dict get $found [file join $folder inner one.spice]] 1]
-} -cleanup {
-    removeDirectory crossings_snapshot
-} -match glob -result {*crossings_snapshot/inner/one.spice 4}
-
-# Judging one run
-
-set hd3_rows [list [spec name hd3 figure hd3.hd3_dbc max -45 unit dBc] \
-    [spec name hd3_common_mode figure hd3.hd3_dbc max -45 unit dBc at {vcm {1.0 1.2}}]]
-
-test crossings-judge-read "every row printed gives a readable run with signoff's status" -body {
-    lassign [::crossings::judge $hd3_rows "row hd3, missed on the schematic: -44.75 dBc (at most -45)\nrow hd3_common_mode, met on the schematic: -46 dBc (at most -45)" 1] rows readable
-    list $readable [lmap row $rows {list [dict get $row row] [dict get $row status] [dict get $row value] [dict get $row limit]}]
-} -result {1 {{hd3 missed -44.75 {at most -45}} {hd3_common_mode met -46 {at most -45}}}}
-
-test crossings-judge-lost-row "a row without a line has no value and the run is not read" -body {
-    lassign [::crossings::judge $hd3_rows "row hd3, met on the schematic: -50 dBc (at most -45)" 0] rows readable
-    list $readable [dict get [lindex $rows 1] status] [dict get [lindex $rows 1] detail]
-} -result {0 none {signoff printed no line for this row}}
-
-test crossings-judge-crash "a crash gives no values and says how it ended" -body {
-    lassign [::crossings::judge $hd3_rows "Traceback (most recent call last):\n  KeyError: 'vcm'\n" 2] rows readable
-    list $readable [lmap row $rows {dict get $row status}] [dict get [lindex $rows 0] detail]
-} -result {0 {none none} {signoff sim exited with 2: KeyError: 'vcm'}}
-
-test crossings-judge-crash-printed "rows printed before a crash are kept, but the run is not read" -body {
-    lassign [::crossings::judge $hd3_rows "row hd3, met on the schematic: -50 dBc\nrow hd3_common_mode, met on the schematic: -50 dBc\nKilled" 137] rows readable
-    list $readable [lmap row $rows {dict get $row status}]
-} -result {0 {met met}}
-
-test crossings-judge-garbled "an unreadable row line voids the run" -body {
-    lassign [::crossings::judge $hd3_rows "row hd3, met on the schematic: -50 dBc\nrow hd3_common_mode, met on the schematic: inf dBc" 0] rows readable
-    list $readable [lmap row $rows {dict get $row status}] [dict get [lindex $rows 0] detail]
-} -result {0 {none none} {row hd3_common_mode: value 'inf' is not a number}}
-
-test crossings-judge-extra "a printed row of another bench is kept and noted" -body {
-    lassign [::crossings::judge [lrange $hd3_rows 0 0] "row hd3, met on the schematic: -50 dBc\nrow noise, met on the schematic: 8 nV/rtHz" 0] rows readable
-    list $readable [dict get [lindex $rows 1] row] [dict get [lindex $rows 1] note]
-} -result {1 noise {not a row of this bench in the configuration}}
-
-test crossings-judge-no-rows "a bench that no row holds gives one row without a value" -body {
-    lassign [::crossings::judge {} "" 0] rows readable
-    list $readable [llength $rows] [dict get [lindex $rows 0] status] [dict get [lindex $rows 0] detail]
-} -result {0 1 none {no row of the configuration holds a figure of this bench}}
-
-# The runner against a stand-in for signoff
-
-proc run_runner {folder args} {
-    set previous [pwd]
-    cd $::root
-    set status [catch {exec [info nameofexecutable] $::script \
-        -config tests/cases/crossings_config.toml \
-        -signoff "[info nameofexecutable] tests/cases/crossings_signoff.tcl" \
-        -table [file join $folder table.md] -build [file join $folder build] \
-        -watch [file join $folder watched] {*}$args 2>@1} output options]
-    cd $previous
-    return [list [exit_code $status $options] $output]
-}
-
-# Exit code of a child from catch, or -1 if it did not exit on its own
-proc exit_code {status options} {
-    if {$status == 0} {
-        return 0
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        return [lindex $code 2]
-    }
-    return -1
-}
-
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -248,51 +16,220 @@ proc read_text {path} {
     return $text
 }
 
-# Section of the table that lists the rows not met
-proc misses {table} {
-    set start [string first "## Missed" $table]
-    set end [string first "## Every row" $table]
-    return [string range $table $start $end]
+set crossing {ss_hot_1v62_low ss 1.62 125 low}
+
+# Configuration of a crossing
+
+test crossings-config "a crossing's configuration holds the locked limits, the crossing, the cells and the benches asked for" -setup {
+    set folder [makeDirectory crossings_config]
+} -body {
+    set path [file join $folder one.toml]
+    ::crossings::write_config $path $crossing {ac31 spread31}
+    set text [read_text $path]
+    list [regexp -line {^include = "signoff/gainstep.limits.toml"$} $text] \
+        [regexp {\[\[corner\]\]\nname = "ss_hot_1v62_low"\nprocess = "ss"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"\n} $text] \
+        [regexp -all {\[\[corner\]\]} $text] [regexp -all {\[\[cell\]\]} $text] \
+        [regexp {name = "stage1"\nschematic = "cells/stage1.spice"\nlayout = "build/layout/stage1.gds"\nparasitics = "c"\nextracted = "build/extracted/stage1_merged.spice"\n} $text] \
+        [regexp -all -line {^name = "(?:ac31|spread31)"$} $text] [regexp -all {\[\[bench\]\]} $text] \
+        [regexp -line {^cell = \["bias", "ladder", "stage1", "stage2", "buffer", "testmode", "offset_loop"\]$} $text] \
+        [regexp {rows|hd3} $text]
+} -cleanup {
+    removeDirectory crossings_config
+} -result {1 1 1 7 1 2 2 1 0}
+
+test crossings-config-valid "signoff accepts a crossing's configuration" -setup {
+    set folder [makeDirectory crossings_valid]
+} -body {
+    set path [file join $folder one.toml]
+    ::crossings::write_config $path $crossing [dict keys $::crossings::benches]
+    set previous [pwd]
+    cd $root
+    set status [catch {exec signoff validate $path 2>@1} output]
+    cd $previous
+    list $status [string match "*valid*" $output]
+} -cleanup {
+    removeDirectory crossings_valid
+} -result {0 1}
+
+test crossings-groups "common-mode benches run at three points, startup at the crossing's temperature" -body {
+    list [::crossings::groups $crossing {chain hd3 startup power}] [::crossings::groups {x ff 1.98 -40 high} startup] \
+        [::crossings::groups $crossing power]
+} -result {{vcm=1.1 {chain hd3 power} vcm=1.0 hd3 vcm=1.2 hd3 temp=125 startup} {temp=-40 startup} {vcm=1.1 power}}
+
+# Values file
+
+test crossings-values "every line of a values file is read, a quoted comma included" -body {
+    set values [::crossings::read_values [file join $cases crossings_values.csv]]
+    list [llength $values] [dict get [lindex $values 0] row] [dict get [lindex $values 0] value] \
+        [dict get [lindex $values 1] where] [dict get [lindex $values 2] unit]
+} -result {3 hd3 -44.75 {ss_hot_1v62_low vcm=1.1, sigma of 30 samples} MHz}
+
+test crossings-values-missing "a missing values file fails" -body {
+    ::crossings::read_values [file join $cases crossings_absent.csv]
+} -returnCodes error -match glob -result "no values file *crossings_absent.csv"
+
+test crossings-values-header "a values file with another header fails" -body {
+    ::crossings::read_values [file join $cases crossings_values_header.csv]
+} -returnCodes error -match glob -result "*header is 'row;where;value;unit;netlist'"
+
+test crossings-values-text "a value that is not a number fails" -body {
+    ::crossings::read_values [file join $cases crossings_values_text.csv]
+} -returnCodes error -match glob -result "*hd3 has '-44.75 dBc', not a number"
+
+test crossings-values-short "a line with fields missing fails" -body {
+    ::crossings::read_values [file join $cases crossings_values_short.csv]
+} -returnCodes error -match glob -result "*has 3 fields"
+
+# Row lines
+
+test crossings-rows "met, missed and unmeasured rows give signoff's status and limit" -body {
+    set rows [::crossings::read_rows [join [list "hd3 x: hd3_dbc=-54.84" \
+        "row hd3, missed on the schematic: -44.75 dBc (at most -45) at x vcm=1.0" \
+        "row bandwidth, met: 163.4 MHz (at least 60) at x" \
+        "row noise, not measured: 1 of 1 runs gave no value"] \n]]
+    lmap name {hd3 bandwidth noise} {list [dict get $rows $name status] [dict get $rows $name limit]}
+} -result {{missed {at most -45}} {met {at least 60}} {{not measured} {}}}
+
+test crossings-rows-unknown "a row line of another form fails" -body {
+    ::crossings::read_rows "row power, waived: see the list"
+} -returnCodes error -result "cannot read 'row power, waived: see the list'"
+
+test crossings-rows-no-limit "a judged row without its limit fails" -body {
+    ::crossings::read_rows "row power, met on the schematic: 7.6 mW at tt"
+} -returnCodes error -result "no limit in 'row power, met on the schematic: 7.6 mW at tt'"
+
+test crossings-rows-twice "a row printed twice fails" -body {
+    ::crossings::read_rows "row hd3, met: -50 dBc (at most -45) at x\nrow hd3, met: -51 dBc (at most -45) at x"
+} -returnCodes error -result "row hd3 printed twice"
+
+# Judging one run
+
+proc judged {names output status values} {
+    lassign [::crossings::judge ss_hot_1v62_low vcm=1.0 $names $output $status $values] rows readable
+    return [list $readable [lmap row $rows {list [dict get $row bench] [dict get $row row] [dict get $row at] \
+        [dict get $row value] [dict get $row status] [dict get $row limit] [dict get $row detail]}]]
 }
+
+test crossings-judge "values come from the file and the status from signoff, missed or met" -body {
+    judged {hd3 ac31} "row hd3, missed: -44.75 dBc (at most -45) at x\nrow bandwidth, met: 163.4 MHz (at least 60) at x" 1 \
+        [file join $cases crossings_values.csv]
+} -result {1 {{hd3 hd3 vcm=1.0 -44.75 missed {at most -45} {}} {ac31 bandwidth vcm=1.0 163.4 met {at least 60} {}} {{} offset vcm=1.0 {} none {} {not a row of the benches run here}}}}
+
+test crossings-judge-sampled "a sampled row keeps its statistic in its point" -body {
+    lindex [judged {offset} "row offset, missed: 2.1 mV (at most 2) at x" 1 [file join $cases crossings_values.csv]] 1 0
+} -result {offset offset {vcm=1.1, sigma of 30 samples} 2.102471 missed {at most 2} {}}
+
+test crossings-judge-no-line "a row that signoff did not print has no value" -body {
+    lindex [judged {ac31 offset} "row offset, missed: 2.1 mV (at most 2) at x" 1 [file join $cases crossings_values.csv]] 1 0
+} -result {ac31 bandwidth vcm=1.0 {} none {} {signoff printed no line for this row}}
+
+test crossings-judge-no-value "a printed row that the values file lacks has no value" -body {
+    judged {power} "row power, met: 7.6 mW (at most 12) at x" 0 [file join $cases crossings_values.csv]
+} -match glob -result {0 {{power power vcm=1.0 {} none {at most 12} {values.csv holds 0 values of this row}} *}}
+
+test crossings-judge-unmeasured "an unmeasured row keeps signoff's reason" -body {
+    lindex [judged {noise31} "row noise, not measured: the measure found nothing" 1 [file join $cases crossings_values.csv]] 1 0
+} -result {noise31 noise vcm=1.0 {} none {} {the measure found nothing}}
+
+test crossings-judge-crash "a crash without a values file gives no values and says how it ended" -body {
+    judged {hd3 ac31} "Traceback (most recent call last):\n  KeyError: 'vcm'\n" 2 [file join $cases crossings_absent.csv]
+} -match glob -result {0 {{hd3 hd3 vcm=1.0 {} none {} {signoff sim exited with 2: KeyError: 'vcm'; no values file *}} {ac31 bandwidth *}}}
+
+test crossings-judge-garbled "a garbled values file voids the run" -body {
+    judged {hd3} "row hd3, missed: -44.75 dBc (at most -45) at x" 1 [file join $cases crossings_values_header.csv]
+} -match glob -result {0 {{hd3 hd3 vcm=1.0 {} none {at most -45} {*header is 'row;where;value;unit;netlist'}}}}
+
+# The table
+
+test crossings-table "the table lists every row, the missed ones apart, and the time of each crossing" -setup {
+    set folder [makeDirectory crossings_table]
+} -body {
+    set results [list \
+        [dict create crossing ss_hot_1v62_low at vcm=1.0 bench hd3 row hd3 value -44.75 unit dBc limit "at most -45" status missed detail ""] \
+        [dict create crossing ss_hot_1v62_low at vcm=1.1 bench hd3 row hd3 value -54.84 unit dBc limit "at most -45" status met detail ""] \
+        [dict create crossing ss_hot_1v62_low at vcm=1.1 bench noise31 row noise value "" unit "" limit "" status none detail "no line | here"]]
+    set settings [dict create revision abc1234 benches {hd3 noise31 startup} runs 3 jobs 2 unread 1 \
+        netlists {{Schematic of bias} 3} changed {} times {ss_hot_1v62_low 312}]
+    ::crossings::write_table [file join $folder table.md] $settings [list $crossing] $results
+    set table [read_text [file join $folder table.md]]
+    set misses [string range $table [string first "## Missed" $table] [string first "## Every row" $table]]
+    list [string match "Generated by `make crossings` (benches/crossings.tcl)*" $table] \
+        [regexp {\| hd3 \| hd3 \| vcm=1.0, vcm=1.1, vcm=1.2 \|} $table] \
+        [regexp {\| startup \| startup \| temp=T \|} $table] \
+        [regexp {\| ss_hot_1v62_low \| ss \| 1.62 \| 125 \| low \|} $table] \
+        [regexp {\| Time at ss_hot_1v62_low \| 5 min 12 s \|} $table] \
+        [regexp {\| Rows \| 1 met, 1 missed, 1 with no value \|} $table] \
+        [regexp -all -line {^\| ss_hot_1v62_low \|} $misses] \
+        [regexp {\| ss_hot_1v62_low \| vcm=1.0 \| hd3 \| hd3 \| -44.75 \| dBc \| at most -45 \| missed \|  \|} $misses] \
+        [regexp {\| no value \| no line \\\| here \|} $misses] \
+        [regexp -all -line {^\| ss_hot_1v62_low \| vcm} $table]
+} -cleanup {
+    removeDirectory crossings_table
+} -result {1 1 1 1 1 1 2 1 1 5}
+
+test crossings-sort "rows follow the benches, then their points, in both orders" -body {
+    set rows [list [dict create bench hd3 at vcm=1.2] [dict create bench "" at vcm=1.0] \
+        [dict create bench ac31 at vcm=1.1] [dict create bench hd3 at vcm=1.0]]
+    list [lmap row [::crossings::sort_rows $rows {ac31 hd3}] {dict values $row}] \
+        [lmap row [::crossings::sort_rows [lreverse $rows] {hd3 ac31}] {dict values $row}]
+} -result {{{ac31 vcm=1.1} {hd3 vcm=1.0} {hd3 vcm=1.2} {{} vcm=1.0}} {{hd3 vcm=1.0} {hd3 vcm=1.2} {ac31 vcm=1.1} {{} vcm=1.0}}}
+
+# The runner against a stand-in for signoff
+
+proc run_runner {folder args} {
+    set previous [pwd]
+    cd $::root
+    set status [catch {exec [info nameofexecutable] $::script \
+        -signoff "[info nameofexecutable] tests/cases/crossings_signoff.tcl" \
+        -table [file join $folder table.md] -build [file join $folder build] \
+        -watch [file join $folder watched] {*}$args 2>@1} output options]
+    cd $previous
+    set code [expr {$status == 0 ? 0 : [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : -1}]
+    return [list $code $output]
+}
+
+test crossings-runner-read "runs that all print and write their rows pass, misses included" -setup {
+    set folder [makeDirectory crossings_run]
+} -body {
+    lassign [run_runner $folder -crossings ff_hot_1v98_high,ss_cold_1v62_low -benches ac31,hd3,startup,offset -jobs 2] status output
+    set table [read_text [file join $folder table.md]]
+    list $status [regexp {\| Rows \| 12 met, 4 missed, 0 with no value \|} $table] \
+        [regexp {\| ss_cold_1v62_low \| temp=-40 \| startup \| startup \| 1.004 \|} $table] \
+        [regexp {\| ff_hot_1v98_high \| vcm=1.1, sigma of 30 samples \| offset \| offset \| 2.102471 \| mV \| at most 2 \| missed \|} $table] \
+        [regexp {\| Sources during the run \| unchanged \|} $table] \
+        [regexp {\| Netlists of 8 runs \| Schematic of bias, ladder \|} $table] \
+        [regexp {\| Runs \| 8 of signoff sim, -j 2,} $table] \
+        [file exists [file join $folder build ff_hot_1v98_high.toml]] \
+        [regexp {crossings: ss_cold_1v62_low took } $output]
+} -cleanup {
+    removeDirectory crossings_run
+} -result {0 1 1 1 1 1 1 1 1}
 
 test crossings-runner-unread "runs that can't be read fail the runner after the table is written" -setup {
     set folder [makeDirectory crossings_run]
 } -body {
-    lassign [run_runner $folder -crossings ss_hot_1v62_low -jobs 2] status output
+    lassign [run_runner $folder -crossings ss_hot_1v62_low -benches ac31,spread31,noise31] status output
     set table [read_text [file join $folder table.md]]
-    list $status \
-        [string match "Generated by `make crossings` (benches/crossings.tcl)*" $table] \
-        [regexp {\| Rows \| 9 met, 3 missed, 5 with no value \|} $table] \
-        [regexp {\| Unread runs \| 5 \|} $table] \
-        [regexp {\| ss_hot_1v62_low \| vcm=1.0 \| hd3 \| hd3 \| hd3.hd3_dbc \| -44.75 \| dBc \| at most -45 \| missed \|} $table] \
-        [regexp {\| ss_hot_1v62_low \| vcm=1.1 \| loop \| stability \| loop.pm_deg \|  \| deg \| at least 60 \| no value \| signoff sim exited with 2} $table] \
-        [regexp {\| ss_hot_1v62_low \| vcm=1.1 \| power \| power \| [^|]*\|  \| mW \| at most 12 \| no value \|} $table] \
-        [regexp {\| ss_hot_1v62_low \| temp=125 \| startup \| startup \| startup.settle_us \| 1.004 \|} $table] \
-        [regexp {crossings: \[14/14\]} $output] \
-        [regexp {\| ss_hot_1v62_low \| vcm=1.1 \| offset \| offset \| offset.vos_mv \| 2.102471 \| mV \| at most 2 \| missed \|} $table] \
-        [regexp {\| ss_hot_1v62_low \| vcm=1.1 \| chain \| function \|} $table] \
-        [string match *steps_mismatch,* $table] \
-        [regexp {\| chain \| vcm=1.1 \| steps_mismatch \|} $table] \
-        [regexp -all -line {^\| ss_hot_1v62_low .*\| (missed|no value) \|} [misses $table]] \
-        [regexp -all -line {^\| ss_hot_1v62_low } [misses $table]]
+    list $status [regexp {\| Unread runs \| 3 \|} $table] \
+        [regexp {\| vcm=1.1 \| spread31 \| gain31_spread \|  \|  \| at most 1 \| no value \| [^|]*values.csv: gain31_spread has 'nan', not a number} $table] \
+        [regexp {\| vcm=1.1 \| ac31 \| bandwidth \|  \|  \| at least 60 \| no value \| [^|]*values.csv: gain31_spread has 'nan'} $table] \
+        [regexp {\| vcm=1.2 \| ac31 \| bandwidth \| 163.4 \| MHz \| at least 60 \| met \|} $table] \
+        [regexp {\| vcm=1.2 \| noise31 \| noise \|  \|  \|  \| no value \| 1 of 1 runs gave no value} $table]
 } -cleanup {
     removeDirectory crossings_run
-} -result {1 1 1 1 1 1 1 1 1 1 1 0 1 8 8}
+} -result {1 1 1 1 1 1}
 
-test crossings-runner-read "a set of runs that all print their rows passes" -setup {
+test crossings-runner-crash "a run that crashes leaves rows without values and fails the runner" -setup {
     set folder [makeDirectory crossings_run]
 } -body {
-    lassign [run_runner $folder -crossings ff_hot_1v98_high,ss_cold_1v62_low -benches ac31,startup] status output
+    lassign [run_runner $folder -crossings ss_hot_1v62_low -benches loop] status output
     set table [read_text [file join $folder table.md]]
-    list $status [regexp {\| Rows \| 8 met, 0 missed, 0 with no value \|} $table] \
-        [regexp {\| ss_cold_1v62_low \| temp=-40 \| startup \|} $table] \
-        [regexp {\| Sources during the run \| unchanged \|} $table] \
-        [regexp {\| Netlists of 6 runs \| Schematic of bias, ladder \|} $table] \
-        [regexp {\| Netlists of 2 runs \| no closing line \|} $table] \
-        [file exists [file join $folder build config ff_hot_1v98_high.toml]]
+    list $status [regexp {\| Unread runs \| 1 \|} $table] \
+        [regexp {\| vcm=1.1 \| loop \| stability \|  \|  \|  \| no value \| signoff sim exited with 2: KeyError: 'vcm'; no values file} $table] \
+        [regexp {\| Netlists of 1 runs \| no closing line \|} $table]
 } -cleanup {
     removeDirectory crossings_run
-} -result {0 1 1 1 1 1 1}
+} -result {1 1 1 1}
 
 test crossings-runner-changed "a source written during the runs is listed and fails the runner" -setup {
     set folder [makeDirectory crossings_run]
@@ -309,35 +246,15 @@ test crossings-runner-changed "a source written during the runs is listed and fa
     removeDirectory crossings_run
 } -result {1 1 1 1}
 
-test crossings-runner-unknown-bench "a bench that the configuration lacks fails before any run" -setup {
+test crossings-runner-unknown "a bench or crossing that the runner lacks fails before any run" -setup {
     set folder [makeDirectory crossings_run]
 } -body {
-    lassign [run_runner $folder -benches ac31,spread31] status output
-    list $status [lindex [split $output \n] 0] [file exists [file join $folder table.md]]
+    lassign [run_runner $folder -benches ac31,model] status output
+    lassign [run_runner $folder -crossings tt] other_status other_output
+    list $status [lindex [split $output \n] 0] $other_status [lindex [split $other_output \n] 0] \
+        [file exists [file join $folder table.md]]
 } -cleanup {
     removeDirectory crossings_run
-} -result {2 {crossings: bench spread31 is not in tests/cases/crossings_config.toml} 0}
-
-test crossings-runner-no-limit "a row without a limit fails before any run" -setup {
-    set folder [makeDirectory crossings_run]
-} -body {
-    lassign [run_runner $folder -config tests/cases/crossings_no_limit.toml -benches ac31] status output
-    list $status [lindex [split $output \n] 0] [file exists [file join $folder table.md]]
-} -cleanup {
-    removeDirectory crossings_run
-} -result {2 {crossings: row gain31 has neither min nor max} 0}
-
-test crossings-runner-garbled-config "a configuration that can't be read fails" -setup {
-    set folder [makeDirectory crossings_run]
-} -body {
-    set previous [pwd]
-    cd $root
-    set status [catch {exec [info nameofexecutable] $script -config tests/cases/crossings_garbled.toml \
-        -table [file join $folder table.md] -build [file join $folder build] 2>@1} output options]
-    cd $previous
-    list [exit_code $status $options] [string match "*cannot read*" $output]
-} -cleanup {
-    removeDirectory crossings_run
-} -result {2 1}
+} -result {2 {crossings: no bench model} 2 {crossings: no crossing tt} 0}
 
 cleanupTests

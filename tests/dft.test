@@ -106,4 +106,53 @@ test dft-read-header {other column names fail} -body {
     dft::read_table [file join $cases dft_table.txt] {output pins}
 } -returnCodes error -match glob -result {*header*}
 
+puts "dft: sine beside a drifting offset"
+
+# Add a straight line of the given rise per second to sampled values
+proc drifting {times values slope} {
+    lmap time $times value $values {expr {$value + $slope * $time}}
+}
+
+test dft-drift-plain-biased {a ramp of 10% of the amplitude over the window moves the plain bin} -body {
+    lassign [sampled 0.01 20 5e6 1e-9 400 0.3] times values
+    set values [drifting $times $values [expr {0.001 / 400e-9}]]
+    set z [dft::phasor $times $values 0 400e-9 5e6]
+    expr {abs([dft::magnitude $z] / 0.01 - 1) > 0.005}
+} -result 1
+
+test dft-drift-fitted {the fit with a line gives the amplitude and phase under the same ramp} -body {
+    lassign [sampled 0.01 20 5e6 1e-9 400 0.3] times values
+    set values [drifting $times $values [expr {0.001 / 400e-9}]]
+    set z [dft::phasor_drift $times $values 0 400e-9 5e6]
+    list [expr {abs([dft::magnitude $z] / 0.01 - 1) < 1e-4}] [expr {abs([dft::phase_deg $z] - 20) < 0.01}]
+} -result {1 1}
+
+test dft-drift-falling {a falling ramp is removed as well} -body {
+    lassign [sampled 0.02 -100 5e6 1e-9 600 -0.2] times values
+    set values [drifting $times $values [expr {-0.003 / 600e-9}]]
+    set z [dft::phasor_drift $times $values 0 600e-9 5e6]
+    list [expr {abs([dft::magnitude $z] / 0.02 - 1) < 1e-4}] [expr {abs([dft::phase_deg $z] + 100) < 0.01}]
+} -result {1 1}
+
+test dft-drift-none {with no drift the fit agrees with the plain bin} -body {
+    lassign [sampled 0.37 40 5e6 1e-9 1000 0.8] times values
+    set plain [dft::phasor $times $values 123e-9 600e-9 5e6]
+    set fitted [dft::phasor_drift $times $values 123e-9 600e-9 5e6]
+    expr {abs([dft::magnitude $fitted] / [dft::magnitude $plain] - 1) < 1e-3}
+} -result 1
+
+test dft-drift-factor-two {a doubled sine under a ramp gives a ratio of 2} -body {
+    lassign [sampled 0.01 10 5e6 1e-9 400] times small
+    lassign [sampled 0.02 10 5e6 1e-9 400] times large
+    set small [drifting $times $small 2000.0]
+    set large [drifting $times $large -5000.0]
+    set ratio [dft::ratio [dft::phasor_drift $times $large 0 400e-9 5e6] [dft::phasor_drift $times $small 0 400e-9 5e6]]
+    expr {abs([dft::magnitude $ratio] - 2) < 1e-3}
+} -result 1
+
+test dft-drift-outside {a window outside the data fails} -body {
+    lassign [sampled 0.01 10 5e6 1e-9 400] times values
+    dft::phasor_drift $times $values 1e-6 2e-6 5e6
+} -returnCodes error -match glob -result {*outside the data}
+
 cleanupTests

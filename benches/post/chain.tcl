@@ -45,13 +45,15 @@ if {$core_rb < $core_min} {
     exit 0
 }
 
-# Refer each code's output phasor to the pin phasor over the settled part of its dwell
+# Refer each code's output phasor to the pin phasor over the settled part of its
+# dwell. The output is fitted with a line beside the sine, because the offset
+# loop is still taking up each code's new offset while the code is measured.
 for {set code 0} {$code < $codes} {incr code} {
     set stop [expr {$start + ($code + 1) * $dwell}]
     set begin [expr {$stop - $dwell + $settle}]
     if {[catch {
         set pins [dft::phasor $times [dict get $table pins] $begin $stop $frequency]
-        set output [dft::phasor $times [dict get $table output] $begin $stop $frequency]
+        set output [dft::phasor_drift $times [dict get $table output] $begin $stop $frequency]
         set gain [dft::ratio $output $pins]
         set gain_db($code) [dft::db $gain]
     } message]} {

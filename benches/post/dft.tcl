@@ -112,6 +112,59 @@ proc ::dft::phasor {times values start stop frequency} {
     return [bin $times $values $first $count $frequency]
 }
 
+# Phasor at frequency fitted together with a straight line, by least squares
+# over the whole periods from start to stop. A slow drift of the output offset
+# leaks into a plain one-bin DFT, because a ramp is not orthogonal to the sine.
+# Harmonics leak a little into the line in turn (0.7% for one at -17 dBc), so
+# keep this for small signals.
+proc ::dft::phasor_drift {times values start stop frequency} {
+    lassign [window $times $start $stop $frequency] first count
+    set end [expr {$first + $count - 1}]
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set middle [expr {0.5 * ([lindex $times $first] + [lindex $times $end])}]
+
+    # Accumulate the normal equations of 1, t, cos and sin
+    set matrix [lrepeat 4 [lrepeat 5 0.0]]
+    foreach time [lrange $times $first $end] value [lrange $values $first $end] {
+        set angle [expr {$omega * $time}]
+        set basis [list 1.0 [expr {($time - $middle) * $frequency}] [expr {cos($angle)}] [expr {sin($angle)}]]
+        for {set row 0} {$row < 4} {incr row} {
+            for {set column 0} {$column < 4} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + [lindex $basis $row] * [lindex $basis $column]}]
+            }
+            lset matrix $row 4 [expr {[lindex $matrix $row 4] + [lindex $basis $row] * $value}]
+        }
+    }
+
+    # Solve by elimination with partial pivoting
+    for {set pivot 0} {$pivot < 4} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < 4} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-12 * $count} {
+            error "the fit of a line and a sine is singular over this window"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < 4} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column < 5} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set cosine [expr {[lindex $matrix 2 4] / [lindex $matrix 2 2]}]
+    set sine [expr {[lindex $matrix 3 4] / [lindex $matrix 3 3]}]
+    return [list $cosine [expr {-$sine}]]
+}
+
 # Complex helpers on {real imaginary} pairs
 proc ::dft::magnitude {z} {
     lassign $z real imaginary

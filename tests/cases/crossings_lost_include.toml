@@ -1,1 +1,0 @@
-include = "tests/cases/crossings_nowhere.toml"

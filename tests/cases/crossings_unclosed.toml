@@ -1,4 +1,0 @@
-[[bench]]
-name = "startup"
-cell = ["bias",
-    "ladder"
