@@ -81,6 +81,31 @@ proc ::logic_model::sources {schedule vdd} {
     return [join $lines \n]
 }
 
+# PWL source of the input polarity. The input is positive for the first half of
+# each segment and negative for the second, so that the offset loop integrates
+# almost nothing over a segment and no correction builds up from code to code.
+# It starts at zero so that the first operating point leaves the correction at zero.
+proc ::logic_model::input_sources {schedule period cycles} {
+    set edge 100e-12
+    set half [expr {0.5 * $cycles * $period}]
+    set clear [expr {0.499 * $period}]
+    set points [list 0 0 [format %.6g $edge] 1]
+    foreach segment $schedule {
+        lassign $segment start rst_n code check
+        set flip [expr {$start + $half}]
+
+        # Keep each check half a clock clear of the polarity edges
+        if {abs($check - $flip) < $clear || $check - $start < $clear || $start + 2 * $half - $check < $clear} {
+            error "the check at [format %.4g $check] s is within half a clock of a polarity edge"
+        }
+        if {$start > 0} {
+            lappend points [format %.6g $start] -1 [format %.6g [expr {$start + $edge}]] 1
+        }
+        lappend points [format %.6g $flip] 1 [format %.6g [expr {$flip + $edge}]] -1
+    }
+    return "vpolarity polarity 0 pwl([join $points { }])"
+}
+
 # Gain in dB at a time, interpolated in the written table
 proc ::logic_model::gain_at {times inputs outputs time} {
     set count [llength $times]
@@ -187,7 +212,8 @@ proc ::logic_model::run {folder} {
     close $channel
 
     puts "logic: simulating the register and the model over [llength $sequence] segments"
-    set table [transient $folder logic_model $body "* Reset and code sequence\n[sources $plan 1.8]" 0.1n $stop]
+    set lines [join [list "* Reset, code sequence and input polarity" [sources $plan 1.8] [input_sources $plan $period $cycles]] \n]
+    set table [transient $folder logic_model $body $lines 0.1n $stop]
     set failures [count_failures $plan $table $tolerance]
     puts "logic: model run, [llength $plan] checks, $failures failed"
     return $failures

@@ -23,11 +23,17 @@ set block_runs {
     28 {stage2_db1 stage2}
 }
 
+# Offset loop corners from the oc_corner run. The loop corner moves with fine2
+# alone, so codes 0 and 3 (fine2 = 0) give hp0_hz and codes 4 and 31 (fine2 = 1)
+# give hp1_hz, each the mean of its two codes.
+set loop_codes {hp0_hz {0 3} hp1_hz {4 31}}
+
 # Every parameter that the model card must carry
 set parameter_names {
     ladder_db0 ladder_db1 ladder_db2 ladder_db3
     stage1_db0 stage1_db1 stage1_db2 stage1_db3
     stage2_db0 stage2_db1 buffer_db
+    hp0_hz hp1_hz
     pole1_hz pole2_hz hd3_dbc hd3_amplitude hd3_sign
     input_resistance output_cm supply_current
 }
@@ -288,6 +294,60 @@ proc chain_deck {title control} {
         ".control" "set num_threads = 1" "set numdgt = 10" $control ".endc" ".end"] \n]
 }
 
+# Deck of the oc_corner bench on this corner's header and netlist
+proc loop_deck {title} {
+    global env root
+    set text [body oc_corner.sp]
+
+    # Replace the bench's own include of the top level, which holds a path relative to benches/
+    regsub -all -line {^\.include\s+\S*gainstep\.spice\s*$} $text "" text
+    if {![regsub -line {^\.control\s*$} $text ".control\nset num_threads = 1" text]} {
+        error "oc_corner.sp has no control section"
+    }
+    return [join [list "* $title" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root cells gainstep.spice]" \
+        $text] \n]
+}
+
+# Run the oc_corner measurement on a folder and read the corner of each code in kHz
+proc loop_corners {folder} {
+    global root loop_codes
+    set script [file join $root benches post oc_corner.tcl]
+    set status [catch {exec [info nameofexecutable] $script $folder 2>@1} output]
+    set channel [open [file join $folder oc_corner_post.log] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "benches/post/oc_corner.tcl failed, see oc_corner_post.log"
+    }
+    set names {}
+    foreach {name codes} $loop_codes {
+        foreach code $codes {
+            lappend names corner_code${code}_khz
+        }
+    }
+    return [read_values $output $names]
+}
+
+# hp0_hz and hp1_hz from the corners of their codes in kHz
+proc loop_parameters {corners} {
+    global loop_codes
+    set parameters {}
+    foreach {name codes} $loop_codes {
+        set sum 0.0
+        foreach code $codes {
+            if {![dict exists $corners corner_code${code}_khz]} {
+                error "no loop corner for code $code"
+            }
+            set sum [expr {$sum + [dict get $corners corner_code${code}_khz]}]
+        }
+        dict set parameters $name [expr {1e3 * $sum / [llength $codes]}]
+    }
+    return $parameters
+}
+
 # Control lines that stop without figures when the bias core is off
 proc core_check {} {
     global core_min
@@ -394,6 +454,13 @@ if {[info script] eq $::argv0} {
         puts "model: code 31 bandwidth [format %.1f [expr {$f3 / 1e6}]] MHz, phase [format %.2f $phase] deg at 5 MHz, poles $how at [format %.1f [expr {$pole1 / 1e6}]] and [format %.1f [expr {$pole2 / 1e6}]] MHz"
         dict set parameters pole1_hz $pole1
         dict set parameters pole2_hz $pole2
+
+        # Take the loop corners from the oc_corner bench at this corner
+        simulate $folder oc_corner [loop_deck "gainstep offset loop corners, $corner"]
+        set corners [loop_corners $folder]
+        set parameters [dict merge $parameters [loop_parameters $corners]]
+        puts [format "model: offset loop corners %.2f and %.2f kHz at fine2 = 0 (codes 0, 3), %.2f and %.2f kHz at fine2 = 1 (codes 4, 31)" \
+            {*}[dict values $corners]]
 
         # Size the input for 0.5 Vpp at the output and take the cubic from the harmonics
         set gain31 [interpolate $response $frequency 1]

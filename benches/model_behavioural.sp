@@ -23,5 +23,9 @@ vfine1_1 fine1_1 0 0
 vfine1_2 fine1_2 0 0
 vfine2 fine2 0 0
 
+* Normal mode, offset loop on
+voc_en oc_en 0 {vdd}
+vpd pd 0 0
+
 * Model with the parameters of this corner. Its poles already hold the 2 pF loads.
-ndut vdd 0 in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 gainstep_model
+ndut vdd 0 in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 oc_en pd gainstep_model

@@ -24,9 +24,12 @@ vfine1_1 fine1_1 0 0
 vfine1_2 fine1_2 0 0
 vfine2 fine2 0 0
 
-* Device under test, normal mode (oc_en high, test_en and pd low)
+* Normal mode, offset loop on unless a control section opens it
+voc_en oc_en 0 {vdd}
+
+* Device under test, test_en and pd low
 xdut vdd 0 in_p in_n out_p out_n test_p test_n
-+ tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 0 0 0 vdd 0 gainstep
++ tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 0 0 0 oc_en 0 gainstep
 
 * ADC sampling capacitors, 2.0 pF each
 xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=33

@@ -34,5 +34,5 @@ acontrols [d_tap3 d_tap2 d_tap1 d_tap0 d_fine1_2 d_fine1_1 d_fine1_0 d_fine2]
 .model logic_in adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 100p fall_delay = 100p)
 .model logic_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 100p t_fall = 100p)
 
-* Model of the IP
-ndut vdd 0 in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 gainstep_model
+* Model of the IP, offset loop on (oc_en high, pd low)
+ndut vdd 0 in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 vdd 0 gainstep_model

@@ -4,15 +4,15 @@
 `include "constants.vams"
 
 module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
-                tap0, tap1, tap2, tap3, fine1_0, fine1_1, fine1_2, fine2);
+                tap0, tap1, tap2, tap3, fine1_0, fine1_1, fine1_2, fine2, oc_en, pd);
 
     inout vdd, vss;
     input in_p, in_n;
     output out_p, out_n;
-    input tap0, tap1, tap2, tap3, fine1_0, fine1_1, fine1_2, fine2;
+    input tap0, tap1, tap2, tap3, fine1_0, fine1_1, fine1_2, fine2, oc_en, pd;
     electrical vdd, vss, in_p, in_n, out_p, out_n;
-    electrical tap0, tap1, tap2, tap3, fine1_0, fine1_1, fine1_2, fine2;
-    electrical pole1, pole2;
+    electrical tap0, tap1, tap2, tap3, fine1_0, fine1_1, fine1_2, fine2, oc_en, pd;
+    electrical correction, pole1, pole2;
 
     // Ladder gain per tap
     parameter real ladder_db0 = 0.0;
@@ -33,6 +33,15 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
     // Buffer gain into the 2 pF loads
     parameter real buffer_db = -0.45;
 
+    // Differential offsets at the stage-1 and stage-2 outputs (V)
+    parameter real offset_stage1 = 0.0;
+    parameter real offset_stage2 = 0.0;
+
+    // Offset loop corners per fine2 setting, and the rate at which oc_en low clears the correction
+    parameter real hp0_hz = 30e3 from (0:inf);
+    parameter real hp1_hz = 42e3 from (0:inf);
+    parameter real reset_hz = 10e6 from (0:inf);
+
     // Poles, measured with the 2 pF loads in place
     parameter real pole1_hz = 150e6 from (0:inf);
     parameter real pole2_hz = 400e6 from (0:inf);
@@ -46,11 +55,13 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
     parameter real input_resistance = 2.0e3 from (0:inf);
     parameter real output_cm = 1.24;
     parameter real supply_current = 4.2e-3 from [0:inf);
+    parameter real pd_current = 0.1e-6 from [0:inf);
     parameter real control_width = 0.02 from (0:inf);
 
     real half;
-    real t0, t1, t2, t3, f0, f1, f2, s2;
-    real ladder, stage1, stage2, buffer, gain;
+    real t0, t1, t2, t3, f0, f1, f2, s2, enable, down, run, reset;
+    real ladder, stage1, stage2, buffer, corner;
+    real stage1_out, stage2_out, ahead;
     real cubic, settled, swing;
 
     analog function real level;
@@ -76,6 +87,8 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
         f1 = level(V(fine1_1, vss), half, control_width);
         f2 = level(V(fine1_2, vss), half, control_width);
         s2 = level(V(fine2, vss), half, control_width);
+        enable = level(V(oc_en, vss), half, control_width);
+        down = level(V(pd, vss), half, control_width);
 
         // Select each block's gain
         // The taps are one-hot. With every tap open the ladder passes nothing.
@@ -91,14 +104,29 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
         stage2 = (1.0 - s2) * linear(stage2_db0) + s2 * linear(stage2_db1);
         buffer = linear(buffer_db);
 
-        // Sum the block gains in dB
-        gain = ladder * stage1 * stage2 * buffer;
-
         // Load the source
         I(in_p, in_n) <+ V(in_p, in_n) / input_resistance;
 
+        // Follow the signal path with its offsets and the correction at the stage-1 output
+        stage1_out = ladder * stage1 * V(in_p, in_n) + offset_stage1 + V(correction);
+        stage2_out = stage2 * stage1_out + offset_stage2;
+        ahead = buffer * stage2_out;
+
+        // Integrate the output, referred back to the stage-1 output, so that the
+        // closed loop is a first-order high-pass at the corner of the fine2 setting.
+        // pd high stops both the loop and the reset, which holds the correction.
+        run = enable * (1.0 - down);
+        reset = (1.0 - enable) * (1.0 - down);
+        corner = (1.0 - s2) * hp0_hz + s2 * hp1_hz;
+        I(correction) <+ ddt(V(correction));
+        I(correction) <+ `M_TWO_PI * run * corner * ahead / (stage2 * buffer);
+        I(correction) <+ `M_TWO_PI * reset * reset_hz * V(correction);
+
+        // Give the held correction a DC path, with a time constant of 30000 years
+        I(correction) <+ 1e-12 * V(correction);
+
         // Two real poles on internal nodes
-        I(pole1) <+ V(pole1) - gain * V(in_p, in_n);
+        I(pole1) <+ V(pole1) - ahead;
         I(pole1) <+ ddt(V(pole1)) / (`M_TWO_PI * pole1_hz);
         I(pole2) <+ V(pole2) - V(pole1);
         I(pole2) <+ ddt(V(pole2)) / (`M_TWO_PI * pole2_hz);
@@ -108,12 +136,12 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
         settled = V(pole2);
         swing = settled + cubic * settled * settled * settled;
 
-        // Drive the outputs about their common mode
-        V(out_p, vss) <+ output_cm + 0.5 * swing;
-        V(out_n, vss) <+ output_cm - 0.5 * swing;
+        // Drive the outputs about their common mode, or to vdd in power-down
+        V(out_p, vss) <+ (1.0 - down) * (output_cm + 0.5 * swing) + down * V(vdd, vss);
+        V(out_n, vss) <+ (1.0 - down) * (output_cm - 0.5 * swing) + down * V(vdd, vss);
 
         // Draw the supply current
-        I(vdd, vss) <+ supply_current;
+        I(vdd, vss) <+ (1.0 - down) * supply_current + down * pd_current;
     end
 
 endmodule

@@ -26,6 +26,14 @@ test logic-model-sources "each bit and rst_n change only where the code does" -b
     split [::logic_model::sources [::logic_model::schedule {reset 2 3} 1e-8 4] 1.8] \n
 } -result {{vrst_n rst_n 0 pwl(0 0 4e-08 0 4.01e-08 1.8)} {vcode0 code0 0 pwl(0 1.8 4e-08 1.8 4.01e-08 0 8e-08 0 8.01e-08 1.8)} {vcode1 code1 0 pwl(0 0 4e-08 0 4.01e-08 1.8)} {vcode2 code2 0 pwl(0 1.8 4e-08 1.8 4.01e-08 0)} {vcode3 code3 0 pwl(0 0)} {vcode4 code4 0 pwl(0 1.8 4e-08 1.8 4.01e-08 0)}}
 
+test logic-model-input "the input starts at zero and is positive in the first half of each segment" -body {
+    ::logic_model::input_sources [::logic_model::schedule {reset 2 3} 1e-8 4] 1e-8 4
+} -result {vpolarity polarity 0 pwl(0 0 1e-10 1 2e-08 1 2.01e-08 -1 4e-08 -1 4.01e-08 1 6e-08 1 6.01e-08 -1 8e-08 -1 8.01e-08 1 1e-07 1 1.001e-07 -1)}
+
+test logic-model-input-check "a check on a polarity edge fails" -body {
+    ::logic_model::input_sources [::logic_model::schedule {2 3} 1e-8 3] 1e-8 3
+} -returnCodes error -result "the check at 1.5e-08 s is within half a clock of a polarity edge"
+
 test logic-model-gain "the gain is interpolated between samples" -body {
     format %.4f [::logic_model::gain_at {0 1 2} {0.002 0.002 0.002} {0.002 0.004 0.006} 1.5]
 } -result 7.9588

@@ -138,6 +138,72 @@ test model-card-missing "a missing parameter fails" -body {
     model_card {ladder_db0 0}
 } -returnCodes error -result "parameter ladder_db1 is missing"
 
+test model-card-loop "the card carries the loop corners" -body {
+    set parameters {}
+    foreach name $parameter_names {
+        dict set parameters $name 1.0
+    }
+    regexp -all -inline -line {^\+ hp[01]_hz = .*$} [model_card $parameters]
+} -result {{+ hp0_hz = 1} {+ hp1_hz = 1}}
+
+# Loop corners from the oc_corner run
+test model-loop-parameters "each corner is the mean of its own fine2 codes" -body {
+    loop_parameters {corner_code0_khz 20 corner_code3_khz 22 corner_code4_khz 40 corner_code31_khz 46}
+} -result {hp0_hz 21000.0 hp1_hz 43000.0}
+
+test model-loop-parameters-missing "a code without a corner fails" -body {
+    loop_parameters {corner_code0_khz 20 corner_code3_khz 22 corner_code31_khz 46}
+} -returnCodes error -result "no loop corner for code 4"
+
+# Folder of an oc_corner run whose codes have first-order high-pass corners in kHz
+proc loop_folder {name corners {core 0.07}} {
+    set folder [makeDirectory $name]
+    set channel [open [file join $folder oc_corner_setup.txt] w]
+    puts $channel "core_min 0.017"
+    close $channel
+    set channel [open [file join $folder oc_corner_data.txt] w]
+    puts $channel "code core_on core_off off_db"
+    dict for {code corner} $corners {
+        puts $channel "$code $core $core 0.0"
+        set response [open [file join $folder oc_corner_code$code.txt] w]
+        puts $response " frequency gain_db"
+        for {set point 0} {$point <= 160} {incr point} {
+            set frequency [expr {1e3 * 10 ** ($point / 40.0)}]
+            puts $response [format " %.10e %.10e" $frequency [expr {-10.0 * log10(1.0 + ($corner * 1e3 / $frequency) ** 2)}]]
+        }
+        close $response
+    }
+    close $channel
+    return $folder
+}
+
+test model-loop-corners "the corners that the oc_corner measurement prints are read per code" -body {
+    set values [loop_corners [loop_folder model_loop {0 20 3 22 4 40 31 46}]]
+    dict map {name value} $values {format %.1f $value}
+} -result {corner_code0_khz 20.0 corner_code3_khz 22.0 corner_code4_khz 40.0 corner_code31_khz 46.0}
+
+test model-loop-corners-core "a run with the bias core off fails" -body {
+    loop_corners [loop_folder model_loop_core {0 20 3 22 4 40 31 46} 0.001]
+} -returnCodes error -result "benches/post/oc_corner.tcl failed, see oc_corner_post.log"
+
+test model-loop-corners-missing "a run without its data fails" -body {
+    loop_corners [makeDirectory model_loop_empty]
+} -returnCodes error -result "benches/post/oc_corner.tcl failed, see oc_corner_post.log"
+
+test model-loop-deck "the oc_corner deck runs on the corner's header and netlist with one thread" -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) /run/header.spice
+    set env(SIGNOFF_NETLIST) /run/cells.spice
+} -body {
+    set lines [split [loop_deck "loop test"] \n]
+    list [lrange $lines 0 2] [llength [lsearch -all -regexp $lines {^\.include\s.*gainstep\.spice}]] \
+        [lsearch -all -inline -regexp $lines {^\.include\s+\.\./}] \
+        [lindex $lines [expr {[lsearch -exact $lines .control] + 1}]]
+} -cleanup {
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    array set env $saved
+} -result {{{* loop test} {.include /run/header.spice} {.include /run/cells.spice}} 1 {} {set num_threads = 1}}
+
 # The compiled model with the default parameters, which are the plan's block gains
 proc run_model {code {extra {}}} {
     set folder [makeDirectory model_run]
@@ -164,6 +230,82 @@ test model-defaults-step "one fine step of the defaults is 0.75 dB" -body {
 test model-not-thermometer "a fine1 pattern of 100 passes no signal" -body {
     expr {[run_model 24 "alter vfine1_2 dc = 1.8"] < 1e-6}
 } -result 1
+
+# The loop and power-down of the compiled model
+proc run_lines {name card control names} {
+    set folder [makeDirectory model_$name]
+    set text [join [list "* model test" ".param vdd = 1.8" [body model_behavioural.sp] \
+        ".model gainstep_model gainstep $card" ".control" "pre_osdi [file join $::here .. build models gainstep.osdi]" \
+        $control ".endc" ".end"] \n]
+    return [read_values [simulate $folder $name $text] $names]
+}
+
+# Gain lost to the loop at a frequency, against the same gain with oc_en low
+proc drop_db {code frequency} {
+    set control [list [code_lines $code 1.8] "ac lin 1 $frequency $frequency" \
+        "let value = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" "echo \"closed = \$&value\"" \
+        "alter voc_en dc = 0" "ac lin 1 $frequency $frequency" \
+        "let value = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" "echo \"open = \$&value\""]
+    set values [run_lines drop${code}_[expr {int($frequency)}] "hp0_hz = 20e3 hp1_hz = 50e3" [join $control \n] {closed open}]
+    return [format %.2f [expr {[dict get $values open] - [dict get $values closed]}]]
+}
+
+test model-loop-high-pass "the loop is a high-pass at hp0_hz with fine2 low and at hp1_hz with fine2 high" -body {
+    list [drop_db 0 20e3] [drop_db 4 50e3] [drop_db 0 50e3]
+} -result {3.01 3.01 0.64}
+
+test model-loop-off "oc_en low leaves the amplifier DC-coupled down to 100 Hz" -body {
+    set control [list [code_lines 0 1.8] "alter voc_en dc = 0" "ac lin 1 100 100" \
+        "let value = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" "echo \"low = \$&value\"" \
+        "ac lin 1 1e6 1e6" \
+        "let value = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" "echo \"high = \$&value\""]
+    set values [run_lines loop_off "hp0_hz = 20e3 hp1_hz = 50e3" [join $control \n] {low high}]
+    format %.2f [expr {[dict get $values low] - [dict get $values high]}]
+} -result 0.00
+
+proc output_offset {code extra} {
+    set control [list [code_lines $code 1.8] $extra "op" "let value = 1e3 * (v(out_p) - v(out_n))" "echo \"offset = \$&value\""]
+    set values [run_lines offset$code "offset_stage1 = 2m offset_stage2 = 5m" [join $control \n] offset]
+    return [format %.3f [dict get $values offset]]
+}
+
+test model-offsets-open "the stage offsets reach the output through the gains after them" -body {
+    list [output_offset 0 "alter voc_en dc = 0"] [output_offset 4 "alter voc_en dc = 0"]
+} -result {6.336 6.992}
+
+test model-offsets-loop "the loop takes the output offset to zero" -body {
+    expr {abs([output_offset 4 {}]) < 1e-3}
+} -result 1
+
+test model-power-down "pd high drives both outputs to vdd and draws pd_current" -body {
+    set control [join [list [code_lines 31 1.8] "op" "let value = -i(vdd)" "echo \"active = \$&value\"" \
+        "alter vpd dc = 1.8" "op" "let value = v(out_p)" "echo \"out_p = \$&value\"" \
+        "let value = v(out_n)" "echo \"out_n = \$&value\"" \
+        "let value = -i(vdd)" "echo \"idle = \$&value\""] \n]
+    set values [run_lines power_down "pd_current = 3e-7" $control {active out_p out_n idle}]
+    dict map {name value} $values {format %.3g $value}
+} -result {active 0.0042 out_p 1.8 out_n 1.8 idle 3e-07}
+
+test model-fine2-step "a fine2 rise steps the output offset by the stage-2 share, which decays at hp1_hz" -body {
+    set tau [expr {1.0 / (2 * acos(-1) * 50e3)}]
+    set control [join [list [code_lines 0 1.8] "alter @vfine2\[pulse\] = \[ 0 1.8 1u 100p 100p 1 2 \]" \
+        "tran 5n [format %.4g [expr {1e-6 + $tau + 0.1e-6}]]" "let offset = 1e3 * (v(out_p) - v(out_n))" \
+        "meas tran before find offset at=0.99u" "meas tran after find offset at=1.02u" \
+        "meas tran later find offset at=[format %.6g [expr {1e-6 + $tau}]]" \
+        "echo \"before = \$&before\"" "echo \"after = \$&after\"" "echo \"later = \$&later\""] \n]
+    set values [run_lines fine2_step "hp0_hz = 20e3 hp1_hz = 50e3 offset_stage2 = 5m" $control {before after later}]
+    dict map {name value} $values {format %.2f $value}
+} -result {before 0.00 after -1.95 later -0.72}
+
+test model-hold "pd holds the correction, even with oc_en low, and oc_en low clears it otherwise" -body {
+    set control [join [list [code_lines 0 1.8] "alter @vpd\[pulse\] = \[ 0 1.8 1u 100p 100p 2u 10u \]" \
+        "alter @voc_en\[pwl\] = \[ 0 1.8 1.5u 1.8 1.5001u 0 2.5u 0 2.5001u 1.8 4u 1.8 4.0001u 0 \]" "tran 5n 6u" \
+        "let offset = 1e3 * (v(out_p) - v(out_n))" "meas tran resting find v(out_p) at=2u" \
+        "meas tran woken find offset at=3.1u" "meas tran open find offset at=6u" \
+        "echo \"resting = \$&resting\"" "echo \"woken = \$&woken\"" "echo \"open = \$&open\""] \n]
+    set values [run_lines hold "offset_stage1 = 2m offset_stage2 = 5m" $control {resting woken open}]
+    dict map {name value} $values {format %.3f $value}
+} -result {resting 1.800 woken 0.000 open 6.336}
 
 test model-deck-error "an ngspice error in the log fails the run" -body {
     simulate [makeDirectory model_error] broken "* broken deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet value = db(0 * v(a))\necho \"value = \$&value\"\n.endc\n.end"

@@ -1,0 +1,5 @@
+include = "signoff/gainstep.limits.toml"
+
+[[bench]]
+name = "chain"
+deck = "benches/chain.sp"
