@@ -4,7 +4,7 @@
 
 .param vcm = 1.1
 .param core_min = 0.017
-.param offset_side = 2.95m
+.param range_input = 5.9m
 .param tone_side = 2.5m
 .param tone_frequency = 5meg
 .param edge = 100p
@@ -14,6 +14,7 @@
 .param step = 5n
 
 .csparam core_min = {core_min}
+.csparam range_input = {range_input}
 .csparam tone_frequency = {tone_frequency}
 .csparam pd_rise = {pd_rise}
 .csparam pd_fall = {pd_fall}
@@ -23,11 +24,15 @@
 * Supply
 vdd vdd 0 {vdd}
 
-* Range input, 5.9 mV DC and a 10 mVpp tone at 5 MHz across the sources,
-* 50 Ohm per side
+* Range input, 5.9 mV DC at the pins and a 10 mVpp tone at 5 MHz across the
+* sources, 50 Ohm per side. The DC sources are scaled from a first operating
+* point, because the ladder's input of about 2 kOhm differential takes 5% of
+* their voltage.
 vcm cm 0 {vcm}
-vsource_p source_p cm dc {offset_side} sin({offset_side} {tone_side} {tone_frequency})
-vsource_n source_n cm dc {-offset_side} sin({-offset_side} {-tone_side} {tone_frequency})
+voffset_p offset_p cm dc {range_input / 2}
+voffset_n offset_n cm dc {-range_input / 2}
+vsource_p source_p offset_p dc 0 sin(0 {tone_side} {tone_frequency})
+vsource_n source_n offset_n dc 0 sin(0 {-tone_side} {tone_frequency})
 rsource_p source_p in_p 50
 rsource_n source_n in_n 50
 
@@ -51,6 +56,20 @@ rmeter_n test_n 0 1meg
 
 .control
 save i(vdd) v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xcore.xbias.core_rb)
+
+* Scale the DC sources so that the pins carry range_input
+op
+let side = range_input / 2 * range_input / (v(in_p) - v(in_n))
+let side_n = -side
+alter voffset_p dc = $&side
+alter voffset_n dc = $&side_n
+op
+let pins_mv = 1000 * (v(in_p) - v(in_n))
+let core = v(xdut.xcore.xbias.core_rb)
+echo powerdown: pins at $&pins_mv mV DC
+if core ge core_min
+  echo "pins_mv = $&pins_mv"
+end
 
 * Write the timing beside the data
 echo core_min $&core_min > powerdown_setup.txt

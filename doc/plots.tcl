@@ -292,6 +292,19 @@ if {[info script] eq $::argv0} {
         draw [file join $out noise31.png] "Input-referred noise at code 31" "Frequency (Hz)" "Noise (nV/rtHz)" $noise_series \
             {"set logscale x" "set format x '%.0s%c'" "set xrange [1e5:1e9]"}
 
+        # Low-frequency response with the offset loop on, codes 3 and 31
+        set loop_series {}
+        foreach corner $corners {
+            set rows [table [read_text [file join $spec oc_corner $corner oc_corner_response.txt]] {frequency code0_db code3_db code4_db code31_db}]
+            write_data [file join $data loop_$corner.txt] $rows
+            lappend loop_series [file join $data loop_$corner.txt] 1:5 "$corner, code 31" lines
+        }
+        foreach corner $corners {
+            lappend loop_series [file join $data loop_$corner.txt] 1:3 "$corner, code 3" "lines dt 2"
+        }
+        draw [file join $out loop_response.png] "Low-frequency response, offset loop on" "Frequency (Hz)" "Gain (dB)" $loop_series \
+            {"set logscale x" "set format x '%.0s%c'" "set xrange [1e3:1e7]"}
+
         # HD3 at each corner and input common mode
         set rows {}
         set index 0
@@ -318,8 +331,9 @@ if {[info script] eq $::argv0} {
             flow_violations "routed register" flow_setup "routed register" flow_hold "routed register"]
         foreach name {function_typical function span step_min step_max monotonic gain31_spread bandwidth hd3 noise
                 power testmode offset startup stability gain_nominal step_accuracy steps_mismatch monotonic_mismatch
-                testmode_mismatch hd3_common_mode oc_corner_low oc_corner_high oc_inband oc_residual oc_range
-                oc_settle oc_phase_margin oc_loop_gain overload_recovery pd_current wake wake_offset} {
+                testmode_mismatch hd3_common_mode oc_corner_low oc_corner_high oc_inband oc_residual_code0
+                oc_residual_code31 oc_range oc_settle oc_common_mode oc_phase_margin oc_loop_gain overload_recovery
+                pd_current wake wake_offset} {
             dict set sources $name $transistors
         }
         set results [results_table [read_text [file join $spec table.md]] [read_text [file join $spec values.csv]] $sources]
