@@ -67,6 +67,17 @@ xsense_switch_p sense_p integrate gate_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 
 xsense_switch_n sense_n integrate gate_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgate_short gate_p hold gate_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Keep a DC path to the frozen gates, so that they never float while the loop
+* is off. About 220 kOhm a side lets through 0.1% of an overload.
+xgate_hold_p1 sense_p gate_hold_p1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xgate_hold_p2 gate_hold_p1 gate_hold_p2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xgate_hold_p3 gate_hold_p2 gate_hold_p3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xgate_hold_p4 gate_hold_p3 gate_p vss sky130_fd_pr__res_high_po w=0.35 l=50
+xgate_hold_n1 sense_n gate_hold_n1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xgate_hold_n2 gate_hold_n1 gate_hold_n2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xgate_hold_n3 gate_hold_n2 gate_hold_n3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xgate_hold_n4 gate_hold_n3 gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50
+
 * integrator pair
 * PMOS because the outputs rest near 0.42 V at ss -40 C. The n-well on vdd
 * raises the threshold where the source sits low (125 C), which keeps the
