@@ -66,7 +66,7 @@ The gainstep architecture was reviewed before any circuit was drawn, by reading 
      - The bleed sources cannot give 50·RD of output resistance with 0.36 V across them and a Vdsat under 0.2 V at ss 125 C without a large drain capacitance.
      - moderate
      - Fixed with F7 below. With the stage outputs at 0.69 vdd the bleeds have 0.50 V across them, and units of 16/2 give 165·RD at tt and 58·RD at ss_hot, 49·RD at the ss, 125 C, low-resistor crossing.
-     - gain31_spread at every corner, and the crossing in the pending list.
+     - gain31_spread at every corner, and the note on the bleed output resistance, which closes the item.
    * - S3
      - Tail and bleed headroom is worst at ss, 125 C, 1.62 V with low resistors and 1.0 V common mode, a point that no corner reaches.
      - moderate
@@ -131,7 +131,7 @@ The first circuit's netlists, benches and sign-off runs were reviewed in turn, a
      - The bleeds gave 37·RD of output resistance at tt and 19·RD at ss_hot against 50·RD.
      - moderate
      - Bleed unit 16/2 with 0.50 V across it. 165·RD at tt, 58·RD at ss_hot, 49·RD at the ss, 125 C, low-resistor crossing (hand-run operating points).
-     - gain31_spread (0.15 dB worst) and hd3, and the crossing in the pending list.
+     - gain31_spread (0.15 dB worst) and hd3, and the note on the bleed output resistance, which closes the item.
    * - F8
      - The hd3 bench trusted one scaling run, and a failed swing measure would have judged HD3 at 0.1 Vpp.
      - minor
@@ -147,3 +147,68 @@ The first circuit's netlists, benches and sign-off runs were reviewed in turn, a
      - moderate
      - A 0.3 pF MIM capacitor across the stage-2 outputs. Peaking 0.005 dB, bandwidth 109 MHz at ss_hot.
      - bandwidth at every corner, and the peaking figure of ac31.
+
+Review of the modes plan
+------------------------
+
+The plan for the offset loop and the power-down mode was reviewed before the circuits were drawn, by reading the specification, the plan and the circuit as built and working concrete cases by hand. Ten cases M1 to M10 followed, and each fix was made in the plan before the loop was designed. The notes in doc/notes give the runs behind the repairs made while it was designed. The "covered by" column names the row and the run that show each case closed. Unless it names a hand-run deck, a figure comes from `signoff run signoff/gainstep.toml` on the revision of this table, with the loop and the other blocks as schematics and stage 1 extracted, over the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A second loop pole near 1 MHz leaves a good phase margin yet lifts the 1 MHz gain by up to 0.43 dB, which the test-mode row cannot absorb because its injection legs run with the loop off.
+     - serious
+     - Every loop pole but the integrator's above 10 MHz. In the circuit the integrator pair's gate-to-drain transcapacitance made a right-half-plane zero near 10 MHz and lifted the 1 MHz gain by 0.046 dB at tt, and cross capacitors of 0.15 pF cancel it (note on the loop's 1 MHz gain).
+     - oc_inband, 0.036 dB worst against 0.05 dB, and the testmode row with the loop in the circuit, 0.067 dB worst.
+   * - M2
+     - A one-polarity overload of 2 us winds up an unfrozen integrator by 11 to 61 mV, so no corner both recovers in 10 us and stays in range.
+     - serious
+     - A window detector on the stage-2 outputs freezes the integrator beyond 0.32 to 0.60 V of output difference (note on the window threshold), and the overload bench runs a one-polarity pulse beside the burst.
+     - overload_recovery, 0.023 us worst against 10 us, both stimuli at every corner.
+   * - M3
+     - The residual budget left out the loop's finite DC gain. A 40 dB integrator leaves 1.16 mV sigma against 1 mV.
+     - serious
+     - Integrator of 155 to 330 in gain (gm over gds) with its n-well on vdd against triode at 125 C, and the auxiliary degeneration cut to 1 Ru a side, which doubles the gain after the integrator (note on the integrator headroom).
+     - oc_loop_gain, 30.6 dB worst against 15 dB, and oc_residual_code0 and oc_residual_code31, 0.49 mV sigma of 30 samples at ss_hot against 1 mV.
+   * - M4
+     - A range of ±24 mV at the stage-1 output is 3.8 sigma at fine2 = 0, and the planned test used the easy code 31.
+     - moderate
+     - Range ±26 mV, tail of 20 uA a side in the auxiliary pair, tested with 5.9 mV at the pins at code 27 (tap0, fine1 = 111, fine2 = 0).
+     - oc_range, 0.63 mV worst against 1 mV, and oc_settle, 37.8 us worst against 100 us.
+   * - M5
+     - In a gain ramp the output offset steps at the fine2 rises, not at the coarse steps, and needs up to 29 us at a 10 kHz corner to come back within 1 mV.
+     - moderate
+     - The steps are stated in the datasheet, and the TGC record reports the offset after each of the four fine2 rises.
+     - `make tgc` (doc/tgc.md), model with one mismatch sample at tt: 0.40 mV at the first rise, never beyond 1 mV. A hand-run transient of the transistors on the same sample gave 0.16 mV.
+   * - M6
+     - 30 settling transients of oc_residual at every corner add about 53 minutes of single-thread ngspice.
+     - moderate
+     - The 30 samples run at ss_hot alone, each from the closed-loop operating point confirmed by a short transient.
+     - oc_residual_code0 and oc_residual_code31 (ss_hot), and the CI time in the README.
+   * - M7
+     - Every bench gives no value while the bias core is off, and pd_current is taken with the core off by design.
+     - moderate
+     - The powerdown bench checks the core before pd rises and at the end of the run, and prints no figure unless both hold.
+     - pd_current, 0.71 uA worst against 42 uA, and wake, 4.2 us worst against 10 us.
+   * - M8
+     - With no mismatch the held correction is near zero, so droop, charge sharing and the restart of the auxiliary pair are invisible at the corners.
+     - moderate
+     - The powerdown bench holds 5.9 mV at the pins through power-down, so the loop holds nearly its full range.
+     - wake_offset, 14.6 us worst against 20 us.
+   * - M9
+     - A test mode that always forces the loop off cannot see a die whose integrator sits at a rail.
+     - moderate
+     - Only test_inject forces the loop off and clears it. With the pins shorted oc_en acts, and the production test reads the corrected offset. The planted fault loop_inject_gate leaves out the test_inject gate.
+     - testmode row, and the fault loop_inject_gate, caught by testmode (error of 38 dB at tt on a patched copy, signoff sim). The corrected-offset step is in the datasheet's production test.
+   * - M10
+     - A copy of the auxiliary current in the replica lifts the stage-2 and buffer outputs by 12 mV, because the replica sets the bleeds of both stages.
+     - moderate
+     - Matched PMOS return sources at the stage-1 outputs alone.
+     - oc_common_mode, 0.014 mV worst against 5 mV, and the stage-2 shift that oc_range prints, 0.020 mV worst.

@@ -4,48 +4,64 @@ gainstep is a 5-bit stepped-gain amplifier for the receive channel of an ultraso
 
 The gain is a ratio of res_high_po resistors. A constant-gm beta multiplier makes the transconductance of every input device the inverse of a poly resistor, so each degenerated stage gains gm·RD/(1+gm·Rs) with every term set by copies of one resistor unit. An R-2R ladder gives four 6.02 dB coarse steps, stage 1 adds three 0.75 dB steps by switching its degeneration, and stage 2 adds one 3 dB step. A load replica loop in the bias block sets the PMOS bleed current beside every load so that each stage output sits at 0.69·vdd at every corner. Each stage side has its own tail over a res_high_po source resistor, fed from its own reference line in the bias block, so that the tails add little noise.
 
+An output offset loop integrates the output difference and injects a correcting current at the stage-1 outputs, so the amplifier is DC-coupled in band but holds its output offset near zero below a high-pass corner of 10 to 100 kHz. A power-down input turns every current off between receive lines and holds the loop's correction for the next line.
+
 ```
                         gainstep (SPICE, sky130A)
- in_p ─┬─[ladder, R-2R and tap TGs]─▶[stage 1]─▶[stage 2]─▶[buffer]─┬─▶ out_p, out_n (2 pF each)
- in_n ─┤   tap0..tap3                fine1_0..2  fine2              │
-       └─[testmode: short, ±inject]                     output TGs ─┴─▶ test_p, test_n
+ in_p ─┬─[ladder, R-2R and tap TGs]─▶[stage 1]─┬─▶[stage 2]─▶[buffer]─┬─▶ out_p, out_n (2 pF each)
+ in_n ─┤   tap0..tap3                fine1_0..2 │     fine2            │
+       │                                        └◀─[offset loop]◀──────┤ oc_en
+       └─[testmode: short, ±inject]                       output TGs ─┴─▶ test_p, test_n
          [bias: beta multiplier, start-up, load replica loop] ─▶ nbias, tail lines, pbleed
+         pd turns every block off
 
  clk, rst_n, code[4:0] ─▶ [gain_register (SystemVerilog)] ─▶ tap[3:0], fine1[2:0], fine2
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks, the offset loop among them, from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
 | Steps of 0.75 ± 0.3 dB, whole circuit, typical corner | at least 31 | 31 | tt |
 | Steps of 0.75 ± 0.3 dB, every corner | at least 31 | 31 | all |
-| Gain span, code 0 to 31 | at least 21 dB | 23.21 dB | ss_hot_low |
-| Smallest and largest step | 0.45 to 1.05 dB | 0.674 and 0.884 dB | ff_cold, ss_hot_low |
-| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.134 dB | ss_hot_low |
+| Gain span, code 0 to 31 | at least 21 dB | 23.22 dB | ss_hot_low |
+| Smallest and largest step | 0.45 to 1.05 dB | 0.661 and 0.875 dB | ss_cold, ss_cold |
+| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.125 dB | ss_hot_low |
 | Steps that go down | 0 | 0 | all |
 | Steps and reversals over 10 mismatch samples | 31 and 0 | 31 and 0 | tt |
-| Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.19 dB (-9.19 and +14.19 dB) | tt |
-| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.27 dB | ss_hot_low |
-| -3 dB bandwidth, code 31 | at least 60 MHz | 109 MHz | ss_hot |
-| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -54.7 dBc | ss_hot_low |
-| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -54.2 dBc | ss_hot_low, 1.2 V |
-| Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 7.91 nV/rtHz | ss_hot |
-| Supply power at 1.8 V | at most 12 mW | 7.60 mW | tt |
-| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.032 dB | ff_cold |
-| The same over 10 mismatch samples | at most 0.3 dB | 0.106 dB | tt |
-| Input-referred offset, sigma of 30 samples (stretch) | at most 2 mV | 1.32 mV | tt |
-| Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 5.05 us | ss_cold, -40 C |
+| Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.19 dB | tt |
+| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.25 dB | ss_hot_low |
+| -3 dB bandwidth, code 31 | at least 60 MHz | 100.9 MHz | ss_hot_low |
+| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -53.6 dBc | ss_hot_low |
+| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -53.1 dBc | ss_hot_low, 1.2 V |
+| Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 8.02 nV/rtHz | ss_hot |
+| Supply power at 1.8 V | at most 12 mW | 7.72 mW | tt |
+| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.067 dB | ff_cold |
+| The same over 10 mismatch samples | at most 0.3 dB | 0.139 dB | tt |
+| Input-referred offset with the loop off, sigma of 30 samples (stretch) | at most 2 mV | 1.57 mV | tt |
+| Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 5.04 us | ss_cold, -40 C |
 | Replica loop phase margin | at least 60 deg | 86.7 deg | ss_hot |
-| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.0076 dB | ss_cold, ss_hot |
+| Offset-loop corner, lowest and highest over codes 0, 3, 4 and 31 | 10 to 100 kHz | 19.8 and 53.4 kHz | ss_cold, ff_cold |
+| 1 MHz gain, loop on against loop off, codes 0, 3, 4 and 31 | at most 0.05 dB | 0.036 dB | ff_cold |
+| Corrected output offset, sigma of 30 samples, codes 0 and 31 | at most 1 mV | 0.49 and 0.48 mV | ss_hot |
+| Settled output offset, 5.9 mV at the pins, code 27 | at most 1 mV | 0.63 mV | ss_hot_low |
+| From oc_en rising to within 1 mV, same input | at most 100 us | 37.8 us | ss_cold |
+| Stage-1 common mode, loop on against off | at most 5 mV | 0.014 mV | ss_hot_low |
+| Offset-loop phase margin, fine2 = 0 and 1 | at least 60 deg | 90.4 deg | ff_cold |
+| Offset-loop gain at 10 Hz, fine2 = 0 | at least 15 dB | 30.6 dB | ss_hot_low |
+| Recovery within 2 mV after 2 us at ten times full scale, burst and one-polarity pulse | at most 10 us | 0.023 us | ss_hot |
+| Supply current with pd high | at most 42 uA | 0.71 uA | ss_hot_low |
+| Wake-up, code-31 gain within 0.1 dB and output common mode within 10 mV | at most 10 us | 4.2 us | ss_cold |
+| Wake-up, output offset within 1 mV, 5.9 mV at the pins | at most 20 us | 14.6 us | ss_hot |
+| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.018 dB | ff_cold |
 | Gain register testbench failures (Icarus, and the register driving the model in ngspice) | 0 | 0 | |
 | Register outputs unknown in reset (Icarus) | 0 | 0 | |
 | Routing, DRC and antenna violations of the routed register | 0 | 0 | |
 | Worst setup and hold slack of the register, 80 MHz, slow and fast libraries, 5% derate | at least 0 ns | 5.208 and 0.157 ns | slow, fast |
 
-The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
+The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, with the offset loop in the circuit, met all 138 locked rows at the six crossings, with the test-mode error at 0.203 dB (ff, 125 C, 1.98 V, 1.0 V common mode) as its closest figure. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
 
 doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
@@ -75,11 +91,27 @@ These figures come from `signoff run signoff/stage1.toml` on this revision (extr
 | fine1_0..fine1_2 | in | Stage-1 thermometer steps of 0.75 dB |
 | fine2 | in | Stage-2 step of 3 dB |
 | test_en, test_inject, test_negative | in | Test mode, injection and its polarity, static |
+| oc_en | in | Offset loop on. Low holds the correction at zero. test_inject high overrides it |
+| pd | in | Power-down, above every other control. The outputs rest at vdd |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 125 C |
 
 Every control is a true-polarity 0/vdd level. gain_register takes clk (the ADC sample clock, up to 80 MHz), rst_n (asserted asynchronously, released synchronously) and code[4:0], decodes the code before its flip-flops so that all eight controls change together on the rising edge, and resets to code 0. Code 31 selects tap0, fine1 = 111 and fine2 = 1.
 
-In production test the tester sets test_en, measures the output offset with the inputs shorted to 18/28 of vdd, then sets test_inject with test_negative low and high, and takes the gain as the difference of the two test-pad voltages over 2·k_inj·vdd with k_inj = 8/968.
+In production test the tester sets test_en, measures the output offset with the inputs shorted to 18/28 of vdd, first with oc_en low (the open offset) and then with oc_en high (the corrected offset, after 100 us), then sets test_inject with test_negative low and high, and takes the gain as the difference of the two test-pad voltages over 2·k_inj·vdd with k_inj = 8/968. test_inject high turns the loop off and clears its correction, so the injection reads the open amplifier's DC gain.
+
+## Modes
+
+| Mode | test_en | test_inject | oc_en | pd | Behaviour |
+|---|---|---|---|---|---|
+| Normal | 0 | 0 | 1 | 0 | Amplifier with the offset loop, a high-pass below 10 to 100 kHz |
+| Loop off | 0 | 0 | 0 | 0 | Correction cleared and held at zero, so the amplifier is DC-coupled |
+| Test, pins shorted | 1 | 0 | 0 or 1 | 0 | The pads read the open offset (oc_en low) or the corrected offset (oc_en high) |
+| Test, injecting | 1 | 1 | x | 0 | Loop off and correction cleared whatever oc_en says, the pads read the DC gain |
+| Power-down | x | x | x | 1 | Every current off, the correction held on its capacitors, both outputs at vdd |
+
+The offset loop senses out_p and out_n through series resistors into a PMOS integrator on 13.5 pF of MIM capacitance and injects its correction at the stage-1 outputs through a degenerated NMOS pair, whose DC current matched PMOS sources give back at those nodes. Its corner therefore depends on fine2 only (about 1.4 times higher with fine2 high), not on the ladder tap or fine1. A window detector on the stage-2 outputs freezes the integrator while the output difference is beyond 0.32 to 0.6 V, so that an overload, such as transmit feedthrough of one polarity, leaves the correction where it was. Because stage 2's own offset is cancelled through the stage-2 gain, the output offset steps by a fraction of a millivolt at each fine2 rise of a gain ramp and the loop then takes it up (doc/tgc.md).
+
+With pd high the bias core, the replica amplifier, every tail, bleed and sink, the bias divider and the test dividers carry no current, the loop's capacitors hold its correction, and both outputs are pulled to vdd. When pd falls the core restarts through its start-up branch.
 
 ## Getting started
 
@@ -101,24 +133,24 @@ Other targets:
 | `make layout` | Draws stage 1 into build/layout/stage1.gds |
 | `make extracted` | Extracts stage 1 with `signoff extract` and merges its fingers into build/extracted/stage1_merged.spice, the netlist that the chain benches simulate |
 | `make picture` | Redraws doc/stage1_layout.png from the layout |
-| `make crossings` | Runs every bench at the corner crossings and writes doc/crossings.md, outside CI |
+| `make crossings` | Runs the benches of the locked rows at the corner crossings with the loop on and writes doc/crossings.md, outside CI |
 | `make model` | Compiles the Verilog-A model to build/models/gainstep.osdi |
 | `make flow` | Takes the gain register through the OpenROAD flow to a routed GDS in build/flow and prints its violations and slacks |
-| `make tgc` | Extracts the model parameters at tt, runs one receive line of time-gain compensation on the model and writes doc/tgc.md and doc/tgc.png, outside CI |
-| `make plots` | Draws the datasheet's plots in doc/plots and writes its results and parameter tables from the last `signoff run signoff/gainstep.toml`, outside CI (installs gnuplot when it is missing) |
+| `make tgc` | Extracts the model parameters at tt, runs one receive line of time-gain compensation on the model with the offset loop on, reports the output offset at each fine2 rise, and writes doc/tgc.md and doc/tgc.png, outside CI |
+| `make plots` | Draws the datasheet's plots in doc/plots (the loop's low-frequency response among them) and writes its results and parameter tables from the last `signoff run signoff/gainstep.toml`, outside CI (installs gnuplot when it is missing) |
 
 ## Configurations
 
 | Configuration | Kind | What it signs off |
 |---|---|---|
-| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, the model against the transistors, the register's testbenches and flow, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode) |
+| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, the model against the transistors, the register's testbenches and flow, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode, the offset loop and power-down) |
 | signoff/stage1.toml | analog | The drawn stage 1 alone: DRC, LVS, extraction and its three fine steps |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | One SPICE subcircuit per block, maintained by hand, and the top level gainstep.spice |
+| cells | One SPICE subcircuit per block (bias, ladder, stage 1, stage 2, buffer, test mode, offset loop), maintained by hand, and the top level gainstep.spice |
 | layout | The Magic script that draws stage 1, the finger merge of its extraction, and the picture script |
 | logic | gain_register in SystemVerilog and its Icarus build for ngspice's d_cosim |
 | models | The Verilog-A behavioural model |
@@ -138,3 +170,4 @@ The planted faults are patches that signoff applies to a copy of the project:
 | stage1_switch_gates | The gates of the fine1_0 and fine1_1 switches are exchanged in the layout script | LVS of the drawn stage 1 |
 | fine_controls_swapped | fine2 and fine1_2 are exchanged at the top level, every block intact | model_gain row, since the block gains no longer add up to the chain's |
 | fine1_order | The fine1 thermometer is written in reverse bit order in the register | logic_bench row |
+| loop_inject_gate | The offset loop's run gate takes pd twice and leaves out test_inject, so the loop cancels the tester's injection | testmode row |

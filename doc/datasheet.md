@@ -1,6 +1,6 @@
 # gainstep datasheet
 
-gainstep is a 5-bit stepped-gain amplifier for the receive channel of an ultrasound imaging chip on SKY130. It sits between the low-noise amplifier and the channel ADC, sets its gain from -9.25 dB to +14 dB in 0.75 dB steps, and drives the 2 pF sampling capacitors of the ADC. You set the gain with a 5-bit code on the ADC sample clock, and a production test mode lets a tester measure the DC gain and output offset of every code without a signal source.
+gainstep is a 5-bit stepped-gain amplifier for the receive channel of an ultrasound imaging chip on SKY130. It sits between the low-noise amplifier and the channel ADC, sets its gain from -9.25 dB to +14 dB in 0.75 dB steps, and drives the 2 pF sampling capacitors of the ADC. You set the gain with a 5-bit code on the ADC sample clock, and a production test mode lets a tester measure the DC gain and output offset of every code without a signal source. An output offset loop holds the output offset near zero below a corner of 10 to 100 kHz, and a power-down input turns the amplifier off between receive lines.
 
 Every gain is a ratio of res_high_po resistors. A constant-gm beta multiplier makes the transconductance of each input device the inverse of a poly resistor, so each degenerated stage gains gm·RD/(1+gm·Rs) with every term set by copies of one resistor unit. The gain therefore holds over process, supply and temperature, and a code means the same on every die.
 
@@ -8,10 +8,12 @@ Every gain is a ratio of res_high_po resistors. A constant-gm beta multiplier ma
 
 ```
                         gainstep (SPICE, sky130A)
- in_p ─┬─[ladder, R-2R and tap TGs]─▶[stage 1]─▶[stage 2]─▶[buffer]─┬─▶ out_p, out_n (2 pF each)
- in_n ─┤   tap0..tap3                fine1_0..2  fine2              │
-       └─[testmode: short, ±inject]                     output TGs ─┴─▶ test_p, test_n
+ in_p ─┬─[ladder, R-2R and tap TGs]─▶[stage 1]─┬─▶[stage 2]─▶[buffer]─┬─▶ out_p, out_n (2 pF each)
+ in_n ─┤   tap0..tap3                fine1_0..2 │     fine2            │
+       │                                        └◀─[offset loop]◀──────┤ oc_en
+       └─[testmode: short, ±inject]                       output TGs ─┴─▶ test_p, test_n
          [bias: beta multiplier, start-up, load replica loop] ─▶ nbias, tail lines, pbleed
+         pd turns every block off
 
  clk, rst_n, code[4:0] ─▶ [gain_register (SystemVerilog)] ─▶ tap[3:0], fine1[2:0], fine2
 ```
@@ -29,9 +31,11 @@ An R-2R ladder gives four coarse steps of 6.02 dB, and transmission gates connec
 | fine1_0..fine1_2 | in | Stage-1 thermometer, 0.75 dB per step |
 | fine2 | in | Stage-2 step of 3 dB |
 | test_en, test_inject, test_negative | in | Test mode, injection and its polarity, static |
+| oc_en | in | Offset loop on (normal mode). Low clears the correction and holds it at zero |
+| pd | in | Power-down. High turns every current off and takes precedence over every other control |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-Every control is a true-polarity 0/vdd level. Each switch block makes its own complements.
+Every control is a true-polarity 0/vdd level and must be driven, never left open. Each block makes its own complements. test_en, oc_en and pd are meant to be static during a receive line.
 
 The gain register has these pins:
 
@@ -66,9 +70,63 @@ The register splits the code into coarse = code[4:3], fine2 = code[2] and the st
 
 When you assert rst_n, the outputs go to code 0 at once. After you release it, the outputs follow the code from the third rising edge of clk. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which the figures below do not include.
 
+## Modes
+
+| Mode | test_en | test_inject | oc_en | pd | Behaviour |
+|---|---|---|---|---|---|
+| Normal | 0 | 0 | 1 | 0 | Amplifier with the offset loop, DC offset held near zero below the loop corner |
+| Loop off | 0 | 0 | 0 | 0 | Correction cleared and held at zero, DC-coupled amplifier |
+| Test, pins shorted | 1 | 0 | 0 or 1 | 0 | Pads read the open offset (oc_en low) or the corrected offset (oc_en high) |
+| Test, injecting | 1 | 1 | x | 0 | Loop off and correction cleared, pads read the open amplifier's DC gain |
+| Power-down | x | x | x | 1 | Every current off, correction held, out_p and out_n at vdd |
+
+test_inject high with test_en low leaves the amplifier in normal mode with the loop off and its correction cleared. Every state of the controls gives a defined output, and no node of the macro floats in any of them.
+
+### Offset loop
+
+The loop senses out_p and out_n through 6 kOhm series resistors into a PMOS integrator on 13.5 pF of differential MIM capacitance, and injects a correcting current at the stage-1 outputs through a degenerated NMOS pair. Matched PMOS sources give that pair's DC current back at the same nodes, so the stage-1 common mode moves by less than 0.02 mV between loop on and loop off. The correction covers ±26 mV at the stage-1 output, which is 5.9 mV of input offset at the highest stage-1 gain. Because the injection point lies after the ladder and stage 1, the loop corner does not depend on the tap or on fine1, and it rises by about 1.4 times with fine2.
+
+| Figure | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| High-pass corner, fine2 = 0 (codes 0 and 3) | 19.8 | 28.9 | 37.7 | kHz |
+| High-pass corner, fine2 = 1 (codes 4 and 31) | 27.9 | 40.8 | 53.4 | kHz |
+| 1 MHz gain, loop on minus loop off | | 0.027 | 0.036 | dB |
+| Settled output offset, 5.9 mV at the pins, code 27 | | 0.44 | 0.63 | mV |
+| Corrected output offset, sigma of 30 samples at ss_hot, code 0 / 31 | | | 0.49 / 0.48 | mV |
+| From oc_en rising to within 1 mV, same input | | 20.8 | 37.8 | us |
+| Loop gain at 10 Hz, fine2 = 0 | 30.6 | 34.6 | | dB |
+| Phase margin | 90.4 | 90.6 | | deg |
+| Recovery within 2 mV after 2 us at ten times full scale | | 0.014 | 0.023 | us |
+| Added supply power at 1.8 V | | 0.12 | | mW |
+
+The figures come from the sign-off run named under Results, over the five corners and in normal mode (schematic of the loop, stage 1 extracted). The curve below is the response with the loop on, at code 31 (solid) and code 3 (dashed), at every corner.
+
+![Low-frequency response with the loop on](plots/loop_response.png)
+
+In band the loop changes the gain very little: the 1 MHz gain with the loop on differs from the gain with it off by at most the figure above. The auxiliary drains and return sources load the stage-1 outputs, so the same amplifier without the loop's devices would gain about 0.015 dB more (hand-run AC deck at tt, schematic).
+
+A large correction lowers the corner, because the auxiliary pair is then steered further from balance. With the 5.9 mV range input the corner at fine2 = 0 falls to about 11 kHz at ss_cold (hand-run AC deck, schematic). The settling figure above includes this.
+
+A window detector on the stage-2 outputs freezes the integrator while the output difference exceeds 0.32 V (ss_cold) to 0.60 V (ss_hot_low), above the full-scale 0.25 V peak and below the output's clipping level. Transmit feedthrough of one polarity therefore leaves the correction where it was, and the output offset is back within 2 mV a few tens of nanoseconds after the overload ends.
+
+In a gain ramp the loop first cancels stage 2's own offset through the stage-2 gain. Each fine2 rise (codes 3 to 4, 11 to 12, 19 to 20 and 27 to 28) multiplies what reaches stage 2 by about 1.42, so the output offset steps and the loop then takes the step up with its corner. doc/tgc.md gives these steps for one mismatch sample, 0.4 mV in the model and 0.16 mV on the transistors.
+
+### Transitions
+
+| Change | Result |
+|---|---|
+| oc_en rises | The loop finds the correction within the settling figure above |
+| oc_en falls, or test_inject rises | The correction is cleared within 2 us (1.9 us at ss_cold, hand-run transient on the schematic) |
+| pd rises | Every current stops and the correction is held |
+| pd falls | The core restarts through its start-up branch, the gain and output common mode are back within 4.2 us, the output offset within 14.6 us |
+
+### Power-down
+
+With pd high the supply current is leakage only, 0.08 uA at tt and 0.71 uA at 125 C, against a limit of 42 uA. Both outputs are pulled to vdd by small PMOS switches and stay within a millivolt of each other, and no junction of the macro is forward biased. loop_ref, nbias and the tail lines rest at vss and the bleed gates at vdd. The loop's capacitors hold the correction, so after the wake-up the output offset returns to its value before power-down without a new acquisition. The wake-up figures were taken with 5.9 mV at the pins, so that the loop holds nearly its full range through power-down.
+
 ## Results
 
-The table comes from a sign-off run over five corners: tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). Min, Typ and Max are the least, the tt and the greatest figure over the corners, or over the mismatch samples where a row has them. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks from their schematics with estimated wire loads.
+The table comes from a sign-off run in normal mode (oc_en high, pd low, unless a row says otherwise) over five corners: tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). Min, Typ and Max are the least, the tt and the greatest figure over the corners, or over the mismatch samples where a row has them. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks, the offset loop among them, from their schematics with estimated wire loads.
 
 <!-- results: begin -->
 Generated by `make plots` (doc/plots.tcl) from `signoff run signoff/gainstep.toml` on revision ebe5262.
@@ -126,16 +184,19 @@ The tester uses test mode only. With test_en high, the test block ties both inpu
 
 For each code:
 
-1. Set test_en high and test_inject low, and read V(test_p) - V(test_n) as the output offset.
-2. Set test_inject high with test_negative low, and read the pads (V+).
-3. Set test_negative high, and read the pads again (V-).
-4. Take the DC gain as (V+ - V-) / (2·k_inj·vdd), with k_inj = 8/968.
+1. Set test_en high, test_inject low and oc_en low, and read V(test_p) - V(test_n) as the open output offset.
+2. Set oc_en high, wait 100 us, and read the pads again as the corrected output offset.
+3. Set test_inject high with test_negative low, and read the pads (V+).
+4. Set test_negative high, and read the pads again (V-).
+5. Take the DC gain as (V+ - V-) / (2·k_inj·vdd), with k_inj = 8/968.
 
-The difference of the two injections cancels the offset and the even-order error. The test-mode gain agrees with the normal-mode gain at 1 MHz within the figure in the results table, at every corner.
+test_inject high turns the offset loop off and clears its correction whatever oc_en says, so steps 3 and 4 read the open amplifier. The difference of the two injections cancels the offset and the even-order error. The test-mode gain agrees with the normal-mode gain at 1 MHz within the figure in the results table, at every corner.
+
+Step 2 is the only test of the offset loop. The corrected offset has a sigma of about 0.5 mV over mismatch at every corner, so a die whose corrected offset lies well beyond that, a few millivolts, has a loop that does not correct, for example an integrator held at a rail.
 
 ## Behavioural model
 
-models/gainstep.va is a Verilog-A model for OpenVAF with the IP's analog and control pins. Its gain in dB is the sum of a ladder gain per tap, a stage-1 gain per fine1 setting, a stage-2 gain per fine2 setting and a buffer gain. Two real poles and an output cubic follow, the cubic set so that a sine of hd3_amplitude at the output gives hd3_dbc. The controls are read against vdd/2. A fine1 pattern other than a thermometer gives no gain in the model, so a decoding slip in your logic shows at once.
+models/gainstep.va is a Verilog-A model for OpenVAF with the IP's analog pins and the controls of the gain, the offset loop and power-down. Its stage-1 output is the input times a ladder gain per tap and a stage-1 gain per fine1 setting, plus an offset and the loop's correction. Its stage-2 output is that times a stage-2 gain per fine2 setting, plus a second offset. A buffer gain, two real poles and an output cubic follow, the cubic set so that a sine of hd3_amplitude at the output gives hd3_dbc. The correction integrates the output and is referred back to the stage-1 output, so the loop is a first-order high-pass at exactly hp0_hz (fine2 low) or hp1_hz (fine2 high) at any code. oc_en low clears the correction, and pd high holds it, drives both outputs to vdd and drops the supply current to pd_current. The controls are read against vdd/2. A fine1 pattern other than a thermometer gives no gain in the model, so a decoding slip in your logic shows at once.
 
 `make model` compiles it to build/models/gainstep.osdi. Load it and instantiate it in ngspice like this:
 
@@ -144,10 +205,10 @@ models/gainstep.va is a Verilog-A model for OpenVAF with the IP's analog and con
 pre_osdi build/models/gainstep.osdi
 .endc
 .model gainstep_model gainstep ladder_db0 = 0 ...
-ndut vdd vss in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 gainstep_model
+ndut vdd vss in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 oc_en pd gainstep_model
 ```
 
-Take the parameters of a corner from `signoff sim signoff/gainstep.toml model --corner CORNER --samples 0`, which writes them as a model card (gainstep_model.spice) in its run folder. The model bench measures each block's gain at 5 MHz on its own node pair inside the loaded chain, fits the poles to the code-31 response (the -3 dB frequency exactly, and the phase at 5 MHz where two real poles can reach it, else two equal poles), and takes the cubic from a code-31 transient at 0.5 Vpp. It then compares the model with the transistors at all 32 codes. The default parameters are the block gains of the design plan, which give -9.32 dB at code 0 and 14.0 dB at code 31.
+Take the parameters of a corner from `signoff sim signoff/gainstep.toml model --corner CORNER --samples 0`, which writes them as a model card (gainstep_model.spice) in its run folder. The model bench measures each block's gain at 5 MHz on its own node pair inside the loaded chain, fits the poles to the code-31 response (the -3 dB frequency exactly, and the phase at 5 MHz where two real poles can reach it, else two equal poles), takes the cubic from a code-31 transient at 0.5 Vpp, and takes hp0_hz and hp1_hz from its own run of the oc_corner bench at the same corner (the mean of codes 0 and 3, and of codes 4 and 31). It then compares the model with the transistors at all 32 codes. The default parameters are the block gains of the design plan, which give -9.32 dB at code 0 and 14.0 dB at code 31.
 
 | Parameter | Meaning |
 |---|---|
@@ -155,14 +216,19 @@ Take the parameters of a corner from `signoff sim signoff/gainstep.toml model --
 | stage1_db0..3 | Stage-1 gain at fine1 = 000, 001, 011, 111 (dB) |
 | stage2_db0, stage2_db1 | Stage-2 gain at fine2 = 0, 1 (dB) |
 | buffer_db | Buffer gain into the 2 pF loads (dB) |
+| offset_stage1 | Differential offset at the stage-1 output (V), default 0 |
+| offset_stage2 | Differential offset at the stage-2 output (V), default 0 |
+| hp0_hz, hp1_hz | Offset-loop high-pass corner at fine2 = 0 and 1 |
+| reset_hz | Rate at which oc_en low clears the correction, default 10 MHz |
 | pole1_hz, pole2_hz | The two poles, with the 2 pF loads in place |
 | hd3_dbc, hd3_amplitude, hd3_sign | HD3 at a differential output amplitude, and -1 for a compressing cubic |
 | input_resistance | Differential input resistance |
 | output_cm | Output common mode |
 | supply_current | Current from vdd |
+| pd_current | Current from vdd with pd high, default 0.1 uA |
 | control_width | Width of the control thresholds (V) |
 
-The model covers normal mode only. Its test pins are left out, and it has no noise, offset, input common-mode range or supply dependence beyond what a corner's parameters carry. The outputs are ideal sources, and the poles already hold the 2 pF loads. Because the block gains are taken at 5 MHz, the model's gain at 5 MHz is about 0.006 dB below the transistors' at tt, the loss of the two poles there.
+The model's test pins are left out, and it has no noise, input common-mode range or supply dependence beyond what a corner's parameters carry. The model bench leaves the two offsets, reset_hz and pd_current at their defaults, and the loop settles to zero in the model, where the transistors keep the loop's own residual of about 0.5 mV sigma. The outputs are ideal sources, and the poles already hold the 2 pF loads. Because the block gains are taken at 5 MHz, the model's gain at 5 MHz is about 0.015 dB below the transistors' at tt, the loss of the two poles there.
 
 <!-- parameters: begin -->
 Model parameters at each corner from the model bench of the same run, generated by `make plots`.
@@ -204,7 +270,8 @@ Stage 1 with its degeneration switch array is drawn and extracted, 156 by 203 um
 
 ## Known limitations
 
-- The bleed sources give 49 RD of output resistance at the ss_hot_low corner against a design rule of 50 RD. The code-31 gain spread still meets its row at every corner.
 - The tap-switch PMOS wells sit on their taps, and at hot corners the largest code-0 inputs can open a drain junction. No row covers distortion at the low codes.
-- The test-mode error reaches 0.177 dB at ff, 125 C, 1.98 V with a 1.0 V input common mode, because the test common mode of 18/28 of vdd is 1.27 V there. This is recorded in doc/crossings.md.
-- The offset aim of 1 mV is not reached. The stretch row of 2 mV is met.
+- The test-mode error reaches 0.203 dB at ff, 125 C, 1.98 V with a 1.0 V input common mode, because the test common mode of 18/28 of vdd is 1.27 V there. This is recorded in doc/crossings.md, from a run with the offset loop in the circuit.
+- The offset aim of 1 mV for the open amplifier is not reached. The stretch row of 2 mV is met, and with the loop on the output offset is about 0.5 mV sigma at every code.
+- The window detector's threshold follows the bias current times a resistance, like the amplifier's own clipping level, and runs from 0.32 V at ss_cold to 0.60 V at ss_hot_low. Signals near full scale at ss_cold come within 0.07 V of it.
+- The loop corner falls with a large correction, to about 11 kHz at ss_cold with the full range in use.
