@@ -57,6 +57,13 @@ op
 let supply = v(vdd)
 set high = "$&supply"
 
+* At 1.98 V and -40 C gmin stepping fails at nearly every point and source
+* stepping solves it after. Skip gmin stepping at high supply, where it only
+* costs time. At lower supplies gmin stepping is the faster of the two.
+if supply > 1.9
+  option gminsteps=0
+end
+
 * Results go into shell variables, because every analysis opens a new plot
 echo code gain_mag gain_phase_deg short plus minus core_rb > testmode_data.txt
 set code = 0
