@@ -42,11 +42,16 @@ namespace eval ::crossings {
         offset   {rows offset deck benches/offset.sp}
         startup  {rows startup deck benches/startup.sp post {tclsh benches/post/startup.tcl}}
         loop     {rows stability deck benches/loop.sp post {tclsh benches/post/loop.tcl}}
+        hd3_codes {rows hd3_codes project 1 deck benches/hd3_codes.sp post {tclsh benches/post/hd3_codes.tcl}}
+        bw_codes {rows {bw_codes peaking_codes} project 1 deck benches/bw_codes.sp}
     }
+
+    # The project's own rows of benches marked project are copied from here
+    variable project_config [file join [file dirname [file dirname [file normalize [info script]]]] signoff gainstep.toml]
 
     # Benches whose figures move with the input common mode, run again at
     # both ends of its range
-    variable common_mode_benches {ac31 hd3 noise31 testmode}
+    variable common_mode_benches {ac31 hd3 noise31 testmode hd3_codes}
     variable common_modes {1.0 1.2}
     variable nominal_common_mode 1.1
 }
@@ -55,10 +60,53 @@ proc ::crossings::toml_string {text} {
     return "\"[string map {\\ \\\\ \" \\\"} $text]\""
 }
 
+# Lines of the named [[spec]] tables of a configuration, in its own order
+proc ::crossings::project_specs {path rows} {
+    if {![file readable $path]} {
+        error "no configuration $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Split into tables at each header, and keep the spec tables asked for
+    set tables {}
+    set current {}
+    foreach line $lines {
+        if {[string match {\[*} $line]} {
+            lappend tables $current
+            set current {}
+        }
+        if {[string match "#*" $line]} {
+            continue
+        }
+        lappend current $line
+    }
+    lappend tables $current
+    set found [dict create]
+    foreach table $tables {
+        if {[lindex $table 0] ne "\[\[spec\]\]"} {
+            continue
+        }
+        set name [lsearch -inline -regexp $table {^name = "[^"]*"$}]
+        regexp {^name = "([^"]*)"$} $name -> name
+        if {$name in $rows} {
+            dict set found $name [string trimright [join $table \n]]
+        }
+    }
+    foreach row $rows {
+        if {![dict exists $found $row]} {
+            error "$path has no spec $row"
+        }
+    }
+    return [lmap row $rows {dict get $found $row}]
+}
+
 # Configuration of one crossing beside the locked corners
 proc ::crossings::write_config {path crossing names} {
     variable cells
     variable benches
+    variable project_config
     lassign $crossing name process vdd temp passives
     set lines [list "# One corner crossing beside the locked corners, for make crossings" \
         "include = \"signoff/gainstep.limits.toml\"" "" \
@@ -75,8 +123,15 @@ proc ::crossings::write_config {path crossing names} {
         dict for {key value} [dict get $benches $bench] {
             if {$key eq "cell"} {
                 lappend lines "cell = \[[join [lmap one $value {toml_string $one}] {, }]\]"
-            } elseif {$key ne "rows"} {
+            } elseif {$key ni {rows project}} {
                 lappend lines "$key = [toml_string $value]"
+            }
+        }
+    }
+    foreach bench $names {
+        if {[dict exists $benches $bench project]} {
+            foreach table [project_specs $project_config [dict get $benches $bench rows]] {
+                lappend lines "" $table
             }
         }
     }
@@ -290,7 +345,7 @@ proc ::crossings::write_table {path settings crossings results} {
         set points [lsort [dict keys [dict filter [groups {name ss 1.8 T typ} $names] script {point group} {expr {$bench in $group}}]]]
         lappend lines "| $bench | [join [dict get $benches $bench rows] {, }] | [join $points {, }] |"
     }
-    lappend lines "" "`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. The project's own rows (signoff/gainstep.toml) are not run here." ""
+    lappend lines "" "`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. Of the project's own rows (signoff/gainstep.toml) only those of hd3_codes and bw_codes are run here, copied from that configuration with their limits." ""
 
     lappend lines "## Crossings" "" "| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |" "|---|---|---|---|---|"
     foreach crossing $crossings {

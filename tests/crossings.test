@@ -51,6 +51,31 @@ test crossings-config-valid "signoff accepts a crossing's configuration" -setup 
     removeDirectory crossings_valid
 } -result {0 1}
 
+test crossings-config-project "a bench of the project's own rows brings its rows with their limits" -setup {
+    set folder [makeDirectory crossings_project]
+} -body {
+    set path [file join $folder one.toml]
+    ::crossings::write_config $path $crossing {bw_codes}
+    set text [read_text $path]
+    list [regexp {\[\[spec\]\]\nname = "bw_codes"\nfigure = "bw_codes.bw_min_mhz"\nmin = 60\n} $text] \
+        [regexp {\[\[spec\]\]\nname = "peaking_codes"\nfigure = "bw_codes.peaking_max_db"\nmax = 0.5\n} $text] \
+        [regexp -all {\[\[spec\]\]} $text] [regexp {project} $text]
+} -cleanup {
+    removeDirectory crossings_project
+} -result {1 1 2 0}
+
+test crossings-project-missing "a project row that the configuration lacks fails" -setup {
+    set folder [makeDirectory crossings_project_missing]
+    set path [file join $folder project.toml]
+    set channel [open $path w]
+    puts $channel "\[\[spec\]\]\nname = \"bw_codes\"\nmin = 60\n\n\[\[bench\]\]\nname = \"peaking_codes\""
+    close $channel
+} -body {
+    ::crossings::project_specs $path {bw_codes peaking_codes}
+} -cleanup {
+    removeDirectory crossings_project_missing
+} -returnCodes error -match glob -result "*has no spec peaking_codes"
+
 test crossings-groups "common-mode benches run at three points, startup at the crossing's temperature" -body {
     list [::crossings::groups $crossing {chain hd3 startup power}] [::crossings::groups {x ff 1.98 -40 high} startup] \
         [::crossings::groups $crossing power]
