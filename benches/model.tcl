@@ -11,6 +11,11 @@ set core_min 0.017
 set frequency 5e6
 set hd3_target 0.25
 
+# Sweep of the response at every code. It starts at the test frequency, so its
+# first point is the gain that the model is judged on and the -3 dB reference.
+set sweep_stop 3e9
+set sweep_points 40
+
 # Codes of the block runs and the parameters that each gives
 set block_runs {
     0  {ladder_db3 ladder}
@@ -28,6 +33,14 @@ set block_runs {
 # give hp1_hz, each the mean of its two codes.
 set loop_codes {hp0_hz {0 3} hp1_hz {4 31}}
 
+# Name of the pole factor of a code's tap and fine setting (code[2:0])
+proc scale_name {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "code '$code' is not 0 to 31"
+    }
+    return pole_scale_tap[expr {3 - ($code >> 3)}]_fine[expr {$code & 7}]
+}
+
 # Every parameter that the model card must carry
 set parameter_names {
     ladder_db0 ladder_db1 ladder_db2 ladder_db3
@@ -36,6 +49,11 @@ set parameter_names {
     hp0_hz hp1_hz
     pole1_hz pole2_hz hd3_dbc hd3_amplitude hd3_sign
     input_resistance output_cm supply_current
+}
+foreach tap {0 1 2 3} {
+    for {set fine 0} {$fine < 8} {incr fine} {
+        lappend parameter_names pole_scale_tap${tap}_fine$fine
+    }
 }
 
 proc fail {message} {
@@ -250,6 +268,64 @@ proc worst_error {model chain} {
     return [list $worst $where]
 }
 
+# Largest distance of the model's bandwidths from the chain's, code by code, in percent
+proc worst_distance {model chain} {
+    if {[llength $model] != [llength $chain] || [llength $model] == 0} {
+        error "[llength $model] model bandwidths against [llength $chain] chain bandwidths"
+    }
+    set worst 0.0
+    set code 0
+    set where 0
+    foreach a $model b $chain {
+        foreach value [list $a $b] {
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "bandwidths '$a' and '$b' at code $code are not both positive numbers"
+            }
+        }
+        set distance [expr {100.0 * abs($a - $b) / $b}]
+        if {$distance > $worst} {
+            set worst $distance
+            set where $code
+        }
+        incr code
+    }
+    return [list $worst $where]
+}
+
+# Pole factor of every tap and fine setting, the bandwidth of its code over that of code 31
+proc pole_scales {bandwidths} {
+    if {[llength $bandwidths] != 32} {
+        error "[llength $bandwidths] bandwidths, not 32"
+    }
+    set code 0
+    foreach value $bandwidths {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "bandwidth '$value' of code $code is not a positive number"
+        }
+        incr code
+    }
+    set scales {}
+    set code 0
+    foreach value $bandwidths {
+        dict set scales [scale_name $code] [expr {$value / [lindex $bandwidths 31]}]
+        incr code
+    }
+    return $scales
+}
+
+# -3 dB frequency of each code from the response tables of a sweep
+proc code_bandwidths {folder prefix} {
+    set bandwidths {}
+    for {set code 0} {$code < 32} {incr code} {
+        set table [read_response [file join $folder ${prefix}_code$code.txt]]
+        if {[catch {bandwidth $table} value]} {
+            error "code $code of $prefix: $value"
+        }
+        lappend bandwidths $value
+    }
+    return $bandwidths
+}
+
 # Model card line from a parameter dictionary
 proc model_card {parameters} {
     global parameter_names
@@ -360,7 +436,7 @@ proc core_check {} {
         "end"] \n]
 }
 
-# Block gains at each block run, pins and poles at code 31
+# Block gains at each block run and pins at code 31
 proc block_control {vdd} {
     global block_runs frequency
     set nodes [dict create \
@@ -382,15 +458,10 @@ proc block_control {vdd} {
         }
     }
 
-    # Pins and response at code 31
+    # Pins at code 31
     lappend lines "" "* code 31" [code_lines 31 $vdd] [core_check] \
         "let value = (v(out_p) + v(out_n)) / 2" "echo \"output_cm = \$&value\"" \
-        "let value = -i(vdd)" "echo \"supply_current = \$&value\"" \
-        "ac dec 40 1e6 3e9" \
-        "let response_db = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" \
-        "let response_deg = 180 / pi * cph((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "wrdata response.txt response_db response_deg"
+        "let value = -i(vdd)" "echo \"supply_current = \$&value\""
     return [join $lines \n]
 }
 
@@ -408,14 +479,18 @@ proc distortion_control {vdd} {
         "wrdata distortion.txt pins output"] \n]
 }
 
-# Gain at 5 MHz of every code
-proc sweep_control {vdd} {
-    global frequency
-    set lines {}
+# Response of every code from the test frequency up, written to PREFIX_codeN.txt,
+# and its gain at the test frequency
+proc sweep_control {vdd prefix} {
+    global frequency sweep_stop sweep_points
+    set lines [list "set wr_singlescale" "set wr_vecnames"]
     for {set code 0} {$code < 32} {incr code} {
-        lappend lines "" [code_lines $code $vdd] "ac lin 1 $frequency $frequency" \
-            "let value = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" \
-            "echo \"gain_db$code = \$&value\""
+        lappend lines "" [code_lines $code $vdd] "ac dec $sweep_points $frequency $sweep_stop" \
+            "let response_db = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" \
+            "let response_deg = 180 / pi * cph((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" \
+            "let value = response_db\[0\]" \
+            "echo \"gain_db$code = \$&value\"" \
+            "wrdata ${prefix}_code$code.txt response_db response_deg"
     }
     return [join $lines \n]
 }
@@ -446,14 +521,27 @@ if {[info script] eq $::argv0} {
         }
         set parameters [read_values $log [list {*}$names output_cm supply_current]]
 
+        # Sweep the transistor chain at every code
+        set codes {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend codes gain_db$code
+        }
+        file delete {*}[glob -nocomplain [file join $folder chain_code*.txt]]
+        set log [simulate $folder chain [chain_deck "gainstep chain at 32 codes, $corner" "[core_check]\n[sweep_control $vdd chain]"]]
+        set chain_gains [dict values [read_values $log $codes]]
+        set chain_bandwidths [code_bandwidths $folder chain]
+
         # Fit the poles to the code-31 response
-        set response [read_response [file join $folder response.txt]]
-        set f3 [bandwidth $response]
+        set response [read_response [file join $folder chain_code31.txt]]
+        set f3 [lindex $chain_bandwidths 31]
         set phase [lag $response $frequency]
         lassign [fit_poles $f3 $phase $frequency] pole1 pole2 how
         puts "model: code 31 bandwidth [format %.1f [expr {$f3 / 1e6}]] MHz, phase [format %.2f $phase] deg at 5 MHz, poles $how at [format %.1f [expr {$pole1 / 1e6}]] and [format %.1f [expr {$pole2 / 1e6}]] MHz"
         dict set parameters pole1_hz $pole1
         dict set parameters pole2_hz $pole2
+
+        # Scale both poles at each tap and fine setting to the bandwidth of its code
+        set parameters [dict merge $parameters [pole_scales $chain_bandwidths]]
 
         # Take the loop corners from the oc_corner bench at this corner
         simulate $folder oc_corner [loop_deck "gainstep offset loop corners, $corner"]
@@ -490,26 +578,21 @@ if {[info script] eq $::argv0} {
         puts "model: parameters at $corner"
         puts $card
 
-        # Simulate the transistor chain at every code
-        set codes {}
-        for {set code 0} {$code < 32} {incr code} {
-            lappend codes gain_db$code
-        }
-        set log [simulate $folder chain [chain_deck "gainstep chain at 32 codes, $corner" "[core_check]\n[sweep_control $vdd]"]]
-        set chain_gains [dict values [read_values $log $codes]]
-
-        # Simulate the model at every code with this corner's parameters
+        # Sweep the model at every code with this corner's parameters
+        file delete {*}[glob -nocomplain [file join $folder behavioural_code*.txt]]
         set text [join [list "* gainstep model at 32 codes, $corner" \
             ".param vdd = $vdd" \
             [body model_behavioural.sp] \
             $card \
             ".control" "set num_threads = 1" "set numdgt = 10" \
             "pre_osdi [file join $folder gainstep.osdi]" \
-            [sweep_control $vdd] ".endc" ".end"] \n]
+            [sweep_control $vdd behavioural] ".endc" ".end"] \n]
         set log [simulate $folder behavioural $text]
         set model_gains [dict values [read_values $log $codes]]
+        set model_bandwidths [code_bandwidths $folder behavioural]
 
         lassign [worst_error $model_gains $chain_gains] worst where
+        lassign [worst_distance $model_bandwidths $chain_bandwidths] bw_worst bw_where
     } message]} {
         fail $message
     }
@@ -520,5 +603,14 @@ if {[info script] eq $::argv0} {
         puts [format "model: code %2d, model %8.3f dB, transistors %8.3f dB, difference %6.3f dB" $code $a $b [expr {$a - $b}]]
     }
     puts "model: worst difference at code $where"
+
+    for {set code 0} {$code < 32} {incr code} {
+        set a [expr {[lindex $model_bandwidths $code] / 1e6}]
+        set b [expr {[lindex $chain_bandwidths $code] / 1e6}]
+        puts [format "model: code %2d, -3 dB of the model %7.2f MHz, transistors %7.2f MHz, distance %6.2f %%" $code $a $b [expr {100.0 * ($a - $b) / $b}]]
+    }
+    puts "model: worst bandwidth distance at code $bw_where"
+
     puts "gain_error_db = [format %.4f $worst]"
+    puts "bw_error_pct = [format %.3f $bw_worst]"
 }

@@ -44,6 +44,28 @@ proc chain_gains {text} {
     return $gains
 }
 
+# HD3 of each code from an hd3_codes log, as a dict of code and dBc
+proc hd3_code_figures {text} {
+    global number
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![string match "hd3_codes: code *" $line]} {
+            continue
+        }
+        if {![regexp {^hd3_codes: code +(\d+) at .*, (\S+) dBc$} $line -> code value] || ![regexp $number $value]} {
+            error "cannot read '$line'"
+        }
+        if {[dict exists $figures $code]} {
+            error "code $code read twice"
+        }
+        dict set figures $code $value
+    }
+    if {![dict size $figures]} {
+        error "no code figures in the log"
+    }
+    return $figures
+}
+
 # One figure printed as name = value in a log
 proc figure {text name} {
     global number
@@ -324,16 +346,40 @@ if {[info script] eq $::argv0} {
                 $hd3 5:xtic(2) "1.2 V input CM" "linespoints pt 9"] \
             {"set xrange [-0.5:4.5]" "set yrange [-70:-40]" "set arrow from -0.5,-45 to 4.5,-45 nohead dt 2"}
 
+        # HD3 against code, worst of the three input common modes, and the
+        # -3 dB frequency against code, at every corner
+        set hd3_series {}
+        set bw_series {}
+        foreach corner $corners {
+            set worst [dict create]
+            foreach vcm {1.0 1.1 1.2} {
+                dict for {code value} [hd3_code_figures [read_text [file join $spec hd3_codes ${corner}_vcm_$vcm post.log]]] {
+                    if {![dict exists $worst $code] || $value > [dict get $worst $code]} {
+                        dict set worst $code $value
+                    }
+                }
+            }
+            write_data [file join $data hd3_codes_$corner.txt] [lsort -integer -index 0 [lmap {code value} $worst {list $code $value}]]
+            lappend hd3_series [file join $data hd3_codes_$corner.txt] 1:2 $corner linespoints
+            set rows [table [read_text [file join $spec bw_codes $corner bw_codes_table.txt]] {code bw_mhz peaking_db gain_db}]
+            write_data [file join $data bw_codes_$corner.txt] $rows
+            lappend bw_series [file join $data bw_codes_$corner.txt] 1:2 $corner linespoints
+        }
+        draw [file join $out hd3_code.png] "HD3 at 0.5 Vpp out, 5 MHz, worst of 1.0, 1.1 and 1.2 V input CM" "Code" "HD3 (dBc)" $hd3_series \
+            {"set xrange [0:24]" "set yrange [-70:-35]" "set pointsize 0.5" "set arrow from 0,-45 to 24,-45 nohead dt 2"}
+        draw [file join $out bw_code.png] "-3 dB frequency against code" "Code" "Bandwidth (MHz)" $bw_series \
+            {"set xrange [0:31]" "set yrange [0:*]" "set pointsize 0.5" "set arrow from 0,60 to 31,60 nohead dt 2"}
+
         # Write the results table into the datasheet
         set transistors "transistors, stage 1 extracted"
-        set sources [dict create model_gain "model against transistors" \
+        set sources [dict create model_gain "model against transistors" model_bandwidth "model against transistors" \
             logic_bench "RTL in Icarus, model in ngspice" logic_reset "RTL in Icarus" \
             flow_violations "routed register" flow_setup "routed register" flow_hold "routed register"]
         foreach name {function_typical function span step_min step_max monotonic gain31_spread bandwidth hd3 noise
                 power testmode offset startup stability gain_nominal step_accuracy steps_mismatch monotonic_mismatch
                 testmode_mismatch hd3_common_mode oc_corner_low oc_corner_high oc_inband oc_residual_code0
                 oc_residual_code31 oc_range oc_settle oc_common_mode oc_phase_margin oc_loop_gain overload_recovery
-                pd_current wake wake_offset} {
+                pd_current wake wake_offset hd3_codes bw_codes peaking_codes} {
             dict set sources $name $transistors
         }
         set results [results_table [read_text [file join $spec table.md]] [read_text [file join $spec values.csv]] $sources]

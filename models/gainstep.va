@@ -46,6 +46,41 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
     parameter real pole1_hz = 150e6 from (0:inf);
     parameter real pole2_hz = 400e6 from (0:inf);
 
+    // Factor on both poles per tap and fine setting, the setting being code[2:0]
+    // (fine2, then the fine1 level). Code 31 is tap0 with fine setting 7.
+    parameter real pole_scale_tap0_fine0 = 1.0 from (0:inf);
+    parameter real pole_scale_tap0_fine1 = 1.0 from (0:inf);
+    parameter real pole_scale_tap0_fine2 = 1.0 from (0:inf);
+    parameter real pole_scale_tap0_fine3 = 1.0 from (0:inf);
+    parameter real pole_scale_tap0_fine4 = 1.0 from (0:inf);
+    parameter real pole_scale_tap0_fine5 = 1.0 from (0:inf);
+    parameter real pole_scale_tap0_fine6 = 1.0 from (0:inf);
+    parameter real pole_scale_tap0_fine7 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine0 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine1 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine2 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine3 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine4 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine5 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine6 = 1.0 from (0:inf);
+    parameter real pole_scale_tap1_fine7 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine0 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine1 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine2 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine3 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine4 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine5 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine6 = 1.0 from (0:inf);
+    parameter real pole_scale_tap2_fine7 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine0 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine1 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine2 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine3 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine4 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine5 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine6 = 1.0 from (0:inf);
+    parameter real pole_scale_tap3_fine7 = 1.0 from (0:inf);
+
     // Third-order distortion at a given differential output amplitude
     parameter real hd3_dbc = -60.0;
     parameter real hd3_amplitude = 0.25 from (0:inf);
@@ -60,6 +95,9 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
 
     real half;
     real t0, t1, t2, t3, f0, f1, f2, s2, enable, down, run, reset;
+    real pattern0, pattern1, pattern2, pattern3;
+    real setting0, setting1, setting2, setting3, setting4, setting5, setting6, setting7;
+    real tap_scale0, tap_scale1, tap_scale2, tap_scale3, selected, scale;
     real ladder, stage1, stage2, buffer, corner;
     real stage1_out, stage2_out, ahead;
     real cubic, settled, swing;
@@ -96,13 +134,47 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
                + t2 * linear(ladder_db2) + t3 * linear(ladder_db3);
 
         // Only the four thermometer settings pass, so a pattern such as 100 gives no gain.
-        stage1 = (1.0 - f0) * (1.0 - f1) * (1.0 - f2) * linear(stage1_db0)
-               + f0 * (1.0 - f1) * (1.0 - f2) * linear(stage1_db1)
-               + f0 * f1 * (1.0 - f2) * linear(stage1_db2)
-               + f0 * f1 * f2 * linear(stage1_db3);
+        pattern0 = (1.0 - f0) * (1.0 - f1) * (1.0 - f2);
+        pattern1 = f0 * (1.0 - f1) * (1.0 - f2);
+        pattern2 = f0 * f1 * (1.0 - f2);
+        pattern3 = f0 * f1 * f2;
+        stage1 = pattern0 * linear(stage1_db0) + pattern1 * linear(stage1_db1)
+               + pattern2 * linear(stage1_db2) + pattern3 * linear(stage1_db3);
 
         stage2 = (1.0 - s2) * linear(stage2_db0) + s2 * linear(stage2_db1);
         buffer = linear(buffer_db);
+
+        // Select the pole factor of the tap and fine setting
+        setting0 = (1.0 - s2) * pattern0;
+        setting1 = (1.0 - s2) * pattern1;
+        setting2 = (1.0 - s2) * pattern2;
+        setting3 = (1.0 - s2) * pattern3;
+        setting4 = s2 * pattern0;
+        setting5 = s2 * pattern1;
+        setting6 = s2 * pattern2;
+        setting7 = s2 * pattern3;
+        tap_scale0 = setting0 * pole_scale_tap0_fine0 + setting1 * pole_scale_tap0_fine1
+                   + setting2 * pole_scale_tap0_fine2 + setting3 * pole_scale_tap0_fine3
+                   + setting4 * pole_scale_tap0_fine4 + setting5 * pole_scale_tap0_fine5
+                   + setting6 * pole_scale_tap0_fine6 + setting7 * pole_scale_tap0_fine7;
+        tap_scale1 = setting0 * pole_scale_tap1_fine0 + setting1 * pole_scale_tap1_fine1
+                   + setting2 * pole_scale_tap1_fine2 + setting3 * pole_scale_tap1_fine3
+                   + setting4 * pole_scale_tap1_fine4 + setting5 * pole_scale_tap1_fine5
+                   + setting6 * pole_scale_tap1_fine6 + setting7 * pole_scale_tap1_fine7;
+        tap_scale2 = setting0 * pole_scale_tap2_fine0 + setting1 * pole_scale_tap2_fine1
+                   + setting2 * pole_scale_tap2_fine2 + setting3 * pole_scale_tap2_fine3
+                   + setting4 * pole_scale_tap2_fine4 + setting5 * pole_scale_tap2_fine5
+                   + setting6 * pole_scale_tap2_fine6 + setting7 * pole_scale_tap2_fine7;
+        tap_scale3 = setting0 * pole_scale_tap3_fine0 + setting1 * pole_scale_tap3_fine1
+                   + setting2 * pole_scale_tap3_fine2 + setting3 * pole_scale_tap3_fine3
+                   + setting4 * pole_scale_tap3_fine4 + setting5 * pole_scale_tap3_fine5
+                   + setting6 * pole_scale_tap3_fine6 + setting7 * pole_scale_tap3_fine7;
+
+        // Take the mean factor of the settings that the controls select, and 1
+        // where they select none (a fine1 pattern such as 100, or every tap open),
+        // so that the poles stay finite whatever the controls do.
+        selected = (t0 + t1 + t2 + t3) * (setting0 + setting1 + setting2 + setting3 + setting4 + setting5 + setting6 + setting7);
+        scale = (t0 * tap_scale0 + t1 * tap_scale1 + t2 * tap_scale2 + t3 * tap_scale3 + 1e-9) / (selected + 1e-9);
 
         // Load the source
         I(in_p, in_n) <+ V(in_p, in_n) / input_resistance;
@@ -125,10 +197,11 @@ module gainstep(vdd, vss, in_p, in_n, out_p, out_n,
         // Give the held correction a DC path, with a time constant of 30000 years
         I(correction) <+ 1e-12 * V(correction);
 
-        // Two real poles on internal nodes
-        I(pole1) <+ V(pole1) - ahead;
+        // Two real poles on internal nodes, at scale times pole1_hz and pole2_hz.
+        // The factor sits on the conductance, so that ddt keeps a constant coefficient.
+        I(pole1) <+ scale * (V(pole1) - ahead);
         I(pole1) <+ ddt(V(pole1)) / (`M_TWO_PI * pole1_hz);
-        I(pole2) <+ V(pole2) - V(pole1);
+        I(pole2) <+ scale * (V(pole2) - V(pole1));
         I(pole2) <+ ddt(V(pole2)) / (`M_TWO_PI * pole2_hz);
 
         // Apply the output cubic, sized so that a sine of hd3_amplitude gives hd3_dbc

@@ -134,6 +134,113 @@ test model-worst-short "unequal lists fail" -body {
     worst_error {1.0 2.0} {1.0}
 } -returnCodes error -result "2 model gains against 1 chain gains"
 
+test model-distance "the largest bandwidth distance is found above and below the transistors" -body {
+    set results {}
+    foreach pair [list [worst_distance {1.25e8 0.9e8} {1e8 1e8}] [worst_distance {0.9e8 0.75e8} {1e8 1e8}]] {
+        lappend results [format %.3f [lindex $pair 0]] [lindex $pair 1]
+    }
+    set results
+} -result {25.000 0 25.000 1}
+
+test model-distance-relative "the distance is taken against the transistors' bandwidth" -body {
+    format %.3f [lindex [worst_distance {2e8 3e8} {1e8 2.5e8}] 0]
+} -result 100.000
+
+test model-distance-short "unequal bandwidth lists fail" -body {
+    worst_distance {1e8 2e8} {1e8}
+} -returnCodes error -result "2 model bandwidths against 1 chain bandwidths"
+
+test model-distance-zero "a bandwidth of zero fails" -body {
+    worst_distance {1e8 0} {1e8 1e8}
+} -returnCodes error -result "bandwidths '0' and '1e8' at code 1 are not both positive numbers"
+
+test model-distance-garbled "a bandwidth that is not a number fails" -body {
+    worst_distance {1e8 1e8} {1e8 abc}
+} -returnCodes error -result "bandwidths '1e8' and 'abc' at code 1 are not both positive numbers"
+
+# Pole factors per tap and fine setting
+test model-scale-names "each code names its tap and its three low bits" -body {
+    list [scale_name 0] [scale_name 13] [scale_name 31]
+} -result {pole_scale_tap3_fine0 pole_scale_tap2_fine5 pole_scale_tap0_fine7}
+
+test model-scale-range "a code outside 0 to 31 has no factor" -body {
+    scale_name -1
+} -returnCodes error -result "code '-1' is not 0 to 31"
+
+proc code_list {reference changes} {
+    set values [lrepeat 32 $reference]
+    dict for {code value} $changes {
+        lset values $code $value
+    }
+    return $values
+}
+
+test model-scales "each factor is the bandwidth of its code over that of code 31" -body {
+    set scales [pole_scales [code_list 1.1e8 {15 5.5e7 24 1.65e8}]]
+    list [dict size $scales] [dict get $scales pole_scale_tap0_fine7] \
+        [format %.3f [dict get $scales pole_scale_tap2_fine7]] [format %.3f [dict get $scales pole_scale_tap0_fine0]] \
+        [format %.3f [dict get $scales pole_scale_tap3_fine4]]
+} -result {32 1.0 0.500 1.500 1.000}
+
+test model-scales-short "fewer than 32 bandwidths fail" -body {
+    pole_scales [lrepeat 31 1e8]
+} -returnCodes error -result "31 bandwidths, not 32"
+
+test model-scales-garbled "a bandwidth that is not a number fails" -body {
+    pole_scales [code_list 1e8 {7 nan}]
+} -returnCodes error -result "bandwidth 'nan' of code 7 is not a positive number"
+
+test model-scales-zero "a code 31 bandwidth of zero fails" -body {
+    pole_scales [code_list 1e8 {31 0}]
+} -returnCodes error -result "bandwidth '0' of code 31 is not a positive number"
+
+# Folder of sweep tables, one pole per code from the test frequency up
+proc sweep_folder {name poles} {
+    set folder [makeDirectory $name]
+    dict for {code pole} $poles {
+        set channel [open [file join $folder sweep_code$code.txt] w]
+        puts $channel " frequency response_db response_deg"
+        for {set point 0} {$point <= 112} {incr point} {
+            set frequency [expr {5e6 * 10 ** ($point / 40.0)}]
+            set db [expr {6.0 - 10.0 * log10(1 + ($frequency / $pole) ** 2)}]
+            puts $channel [format " %.10e %.10e %.10e" $frequency $db [expr {-atan($frequency / $pole) * 180 / acos(-1)}]]
+        }
+        close $channel
+    }
+    return $folder
+}
+
+test model-code-bandwidths "each code's -3 dB frequency is read from its own table, against its first point" -body {
+    set poles {}
+    for {set code 0} {$code < 32} {incr code} {
+        dict set poles $code [expr {(50 + 5 * $code) * 1e6}]
+    }
+    set values [code_bandwidths [sweep_folder model_sweep $poles] sweep]
+    list [llength $values] [format %.3g [lindex $values 0]] [format %.3g [lindex $values 10]] [format %.3g [lindex $values 31]]
+} -result {32 5.04e+07 1e+08 2.05e+08}
+
+test model-code-bandwidths-missing "a code without its table fails" -body {
+    set poles {}
+    for {set code 0} {$code < 31} {incr code} {
+        dict set poles $code 1e8
+    }
+    code_bandwidths [sweep_folder model_sweep_short $poles] sweep
+} -returnCodes error -match glob -result "no response file *sweep_code31.txt"
+
+test model-code-bandwidths-flat "a code whose gain never falls 3 dB fails" -body {
+    set poles {}
+    for {set code 0} {$code < 32} {incr code} {
+        dict set poles $code [expr {$code == 9 ? 1e12 : 1e8}]
+    }
+    code_bandwidths [sweep_folder model_sweep_flat $poles] sweep
+} -returnCodes error -result "code 9 of sweep: the gain never falls 3 dB"
+
+test model-sweep-lines "every code is swept from the test frequency into its own table" -body {
+    set lines [split [sweep_control 1.8 chain] \n]
+    list [llength [lsearch -all -exact $lines "ac dec 40 5e6 3e9"]] \
+        [lsearch -inline -glob $lines "wrdata chain_code7.txt *"] [lsearch -inline -glob $lines "echo*gain_db7 *"]
+} -result {32 {wrdata chain_code7.txt response_db response_deg} {echo "gain_db7 = $&value"}}
+
 test model-card-missing "a missing parameter fails" -body {
     model_card {ladder_db0 0}
 } -returnCodes error -result "parameter ladder_db1 is missing"
@@ -230,6 +337,27 @@ test model-defaults-step "one fine step of the defaults is 0.75 dB" -body {
 test model-not-thermometer "a fine1 pattern of 100 passes no signal" -body {
     expr {[run_model 24 "alter vfine1_2 dc = 1.8"] < 1e-6}
 } -result 1
+
+# -3 dB frequency of the compiled model at a code against its DC gain, loop off
+proc model_bandwidth {name code card} {
+    set folder [makeDirectory model_$name]
+    set text [join [list "* model test" ".param vdd = 1.8" [body model_behavioural.sp] \
+        ".model gainstep_model gainstep $card" ".control" "pre_osdi [file join $::here .. build models gainstep.osdi]" \
+        [code_lines $code 1.8] "alter voc_en dc = 0" "ac dec 40 1e3 3e9" \
+        "let response_db = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" \
+        "let response_deg = 180 / pi * cph((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata [file join $folder $name.txt] response_db response_deg" ".endc" ".end"] \n]
+    simulate $folder $name $text
+    return [bandwidth [read_response [file join $folder $name.txt]]]
+}
+
+test model-pole-scale "a pole factor moves the bandwidth of its own tap and fine setting alone" -body {
+    set card "pole1_hz = 100e6 pole2_hz = 100e6 pole_scale_tap2_fine3 = 0.5"
+    set plain [model_bandwidth plain11 11 "pole1_hz = 100e6 pole2_hz = 100e6"]
+    list [format %.3f [expr {[model_bandwidth scaled11 11 $card] / $plain}]] \
+        [format %.3f [expr {[model_bandwidth scaled12 12 $card] / $plain}]] \
+        [format %.3f [expr {[model_bandwidth scaled3 3 $card] / $plain}]] [format %.2g $plain]
+} -result {0.500 1.000 1.000 6.4e+07}
 
 # The loop and power-down of the compiled model
 proc run_lines {name card control names} {

@@ -27,6 +27,18 @@ test plots-chain-order "codes out of order fail" -body {
     chain_gains "code 1: gain 2.0 dB\ncode 0: gain 1.0 dB\n"
 } -returnCodes error -result "code 1 out of order"
 
+test plots-hd3-codes "the HD3 of each code is read from an hd3_codes log" -body {
+    hd3_code_figures "hd3_codes: code  0 at 0.37967 V per side, 0.5036 Vpp, -43.58 dBc\nhd3_worst_dbc = -43.58\nhd3_codes: code 24 at 0.047284 V per side, 0.5000 Vpp, -44.92 dBc"
+} -result {0 -43.58 24 -44.92}
+
+test plots-hd3-codes-garbled "a garbled code line fails" -body {
+    hd3_code_figures "hd3_codes: code  0 at 0.37967 V per side, 0.5036 Vpp, n/a dBc"
+} -returnCodes error -match glob -result "cannot read*"
+
+test plots-hd3-codes-empty "a log without code lines fails" -body {
+    hd3_code_figures "hd3_worst_dbc = -43.58"
+} -returnCodes error -result "no code figures in the log"
+
 test plots-figure "a figure line is read once" -body {
     figure "hd3: fundamental 0.4989 Vpp\nhd3_dbc = -61.98\n" hd3_dbc
 } -result -61.98

@@ -196,7 +196,7 @@ Step 2 is the only test of the offset loop. The corrected offset has a sigma of 
 
 ## Behavioural model
 
-models/gainstep.va is a Verilog-A model for OpenVAF with the IP's analog pins and the controls of the gain, the offset loop and power-down. Its stage-1 output is the input times a ladder gain per tap and a stage-1 gain per fine1 setting, plus an offset and the loop's correction. Its stage-2 output is that times a stage-2 gain per fine2 setting, plus a second offset. A buffer gain, two real poles and an output cubic follow, the cubic set so that a sine of hd3_amplitude at the output gives hd3_dbc. The correction integrates the output and is referred back to the stage-1 output, so the loop is a first-order high-pass at exactly hp0_hz (fine2 low) or hp1_hz (fine2 high) at any code. oc_en low clears the correction, and pd high holds it, drives both outputs to vdd and drops the supply current to pd_current. The controls are read against vdd/2. A fine1 pattern other than a thermometer gives no gain in the model, so a decoding slip in your logic shows at once.
+models/gainstep.va is a Verilog-A model for OpenVAF with the IP's analog pins and the controls of the gain, the offset loop and power-down. Its stage-1 output is the input times a ladder gain per tap and a stage-1 gain per fine1 setting, plus an offset and the loop's correction. Its stage-2 output is that times a stage-2 gain per fine2 setting, plus a second offset. A buffer gain, two real poles and an output cubic follow, the cubic set so that a sine of hd3_amplitude at the output gives hd3_dbc. Both poles are multiplied by a factor of the selected tap and fine setting, where the fine setting is code[2:0] (fine2 and the fine1 level), so the model follows the -3 dB frequency of the transistors, which moves by more than a factor of two over the codes. The factors form a table of 4 by 8, because the data show no product of a tap factor and a fine factor that holds within a few percent. The correction integrates the output and is referred back to the stage-1 output, so the loop is a first-order high-pass at exactly hp0_hz (fine2 low) or hp1_hz (fine2 high) at any code. oc_en low clears the correction, and pd high holds it, drives both outputs to vdd and drops the supply current to pd_current. The controls are read against vdd/2. A fine1 pattern other than a thermometer gives no gain in the model, so a decoding slip in your logic shows at once, and it leaves the poles at pole1_hz and pole2_hz.
 
 `make model` compiles it to build/models/gainstep.osdi. Load it and instantiate it in ngspice like this:
 
@@ -208,7 +208,7 @@ pre_osdi build/models/gainstep.osdi
 ndut vdd vss in_p in_n out_p out_n tap0 tap1 tap2 tap3 fine1_0 fine1_1 fine1_2 fine2 oc_en pd gainstep_model
 ```
 
-Take the parameters of a corner from `signoff sim signoff/gainstep.toml model --corner CORNER --samples 0`, which writes them as a model card (gainstep_model.spice) in its run folder. The model bench measures each block's gain at 5 MHz on its own node pair inside the loaded chain, fits the poles to the code-31 response (the -3 dB frequency exactly, and the phase at 5 MHz where two real poles can reach it, else two equal poles), takes the cubic from a code-31 transient at 0.5 Vpp, and takes hp0_hz and hp1_hz from its own run of the oc_corner bench at the same corner (the mean of codes 0 and 3, and of codes 4 and 31). It then compares the model with the transistors at all 32 codes. The default parameters are the block gains of the design plan, which give -9.32 dB at code 0 and 14.0 dB at code 31.
+Take the parameters of a corner from `signoff sim signoff/gainstep.toml model --corner CORNER --samples 0`, which writes them as a model card (gainstep_model.spice) in its run folder. The model bench measures each block's gain at 5 MHz on its own node pair inside the loaded chain, then sweeps the whole chain at all 32 codes from 5 MHz up and takes each code's -3 dB frequency against its 5 MHz gain. It fits the poles to the code-31 response (the -3 dB frequency exactly, and the phase at 5 MHz where two real poles can reach it, else two equal poles) and sets each pole factor to the bandwidth of its code over that of code 31. It takes the cubic from a code-31 transient at 0.5 Vpp, and takes hp0_hz and hp1_hz from its own run of the oc_corner bench at the same corner (the mean of codes 0 and 3, and of codes 4 and 31). It then sweeps the model at all 32 codes and prints two figures: gain_error_db, the largest gain difference at 5 MHz, and bw_error_pct, the largest distance of the model's -3 dB frequency from the transistors' in percent of the latter. The default parameters are the block gains of the design plan, which give -9.32 dB at code 0 and 14.0 dB at code 31.
 
 | Parameter | Meaning |
 |---|---|
@@ -220,7 +220,8 @@ Take the parameters of a corner from `signoff sim signoff/gainstep.toml model --
 | offset_stage2 | Differential offset at the stage-2 output (V), default 0 |
 | hp0_hz, hp1_hz | Offset-loop high-pass corner at fine2 = 0 and 1 |
 | reset_hz | Rate at which oc_en low clears the correction, default 10 MHz |
-| pole1_hz, pole2_hz | The two poles, with the 2 pF loads in place |
+| pole1_hz, pole2_hz | The two poles at code 31, with the 2 pF loads in place |
+| pole_scale_tapT_fineF | Factor on both poles with tapT selected and fine setting F = code[2:0] (T = 0 to 3, F = 0 to 7), default 1 |
 | hd3_dbc, hd3_amplitude, hd3_sign | HD3 at a differential output amplitude, and -1 for a compressing cubic |
 | input_resistance | Differential input resistance |
 | output_cm | Output common mode |
@@ -228,7 +229,7 @@ Take the parameters of a corner from `signoff sim signoff/gainstep.toml model --
 | pd_current | Current from vdd with pd high, default 0.1 uA |
 | control_width | Width of the control thresholds (V) |
 
-The model's test pins are left out, and it has no noise, input common-mode range or supply dependence beyond what a corner's parameters carry. The model bench leaves the two offsets, reset_hz and pd_current at their defaults, and the loop settles to zero in the model, where the transistors keep the loop's own residual of about 0.5 mV sigma. The outputs are ideal sources, and the poles already hold the 2 pF loads. Because the block gains are taken at 5 MHz, the model's gain at 5 MHz is about 0.015 dB below the transistors' at tt, the loss of the two poles there.
+The model's test pins are left out, and it has no noise, input common-mode range or supply dependence beyond what a corner's parameters carry. The model bench leaves the two offsets, reset_hz and pd_current at their defaults, and the loop settles to zero in the model, where the transistors keep the loop's own residual of about 0.5 mV sigma. The outputs are ideal sources, and the poles already hold the 2 pF loads. Because the block gains are taken at 5 MHz, the model's gain at 5 MHz is up to about 0.02 dB below the transistors', the loss of the two poles there, which is largest at the slowest codes. The factors are exact for the -3 dB frequency against DC, so the model's bandwidth against its 5 MHz gain lands within a few tenths of a percent of the transistors'. Only the -3 dB point is fitted per code, so the shape of the roll-off beyond it is that of code 31 at every code.
 
 <!-- parameters: begin -->
 Model parameters at each corner from the model bench of the same run, generated by `make plots`.
