@@ -59,7 +59,7 @@ xntail_stage1_bypass ntail_stage1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ abo
 
 * stage-2 tail reference, one tail unit over 5 Ru
 xntail_stage2_source ntail_stage2 core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xntail_stage2_diode ntail_stage2 ntail_stage2 ntail_stage2_r vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ tail unit
+xntail_stage2_diode ntail_stage2 ntail_stage2 ntail_stage2_r vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 $ stage-2 tail unit, 28/1
 xntail_stage2_r1 ntail_stage2_r ntail_stage2_r_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage2_r2 ntail_stage2_r_1 ntail_stage2_r_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xntail_stage2_r3 ntail_stage2_r_2 ntail_stage2_r_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -1,38 +1,39 @@
 * gainstep ladder
 .subckt ladder vdd vss in_p in_n g_p g_n tap0 tap1 tap2 tap3
 
-* series arms, one unit per section
-xrs1p in_p n1_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrs2p n1_p n2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrs3p n2_p n3_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrs1n in_n n1_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrs2n n1_n n2_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xrs3n n2_n n3_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* Every arm is half the impedance of an R-2R of single units: Ru/2 in series,
+* 2 Ru across the pair at each shunt. The middle taps then drive the stage-1
+* gates from about Ru/2, because a full Ru against 1.6 pF of gate at fine1 =
+* 111 set the bandwidth of the middle codes. The input resistance is Ru/2 a side.
 
-* Shunts are four units across the pair, so each side sees 2 Ru to a virtual
+* series arms, two units in parallel per section
+xrs1ap in_p n1_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs1bp in_p n1_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs2ap n1_p n2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs2bp n1_p n2_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs3ap n2_p n3_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs3bp n2_p n3_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs1an in_n n1_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs1bn in_n n1_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs2an n1_n n2_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs2bn n1_n n2_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs3an n2_n n3_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xrs3bn n2_n n3_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+
+* Shunts are two units across the pair, so each side sees Ru to a virtual
 * ground and no common-mode current flows. Every tap sits at the input common mode.
-xsh0a in_p sh0_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh0b sh0_1 sh0_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh0c sh0_2 sh0_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh0d sh0_3 in_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh1a n1_p sh1_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh1b sh1_1 sh1_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh1c sh1_2 sh1_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh1d sh1_3 n1_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh2a n2_p sh2_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh2b sh2_1 sh2_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh2c sh2_2 sh2_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh2d sh2_3 n2_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh3a n3_p sh3_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh3b sh3_1 sh3_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh3c sh3_2 sh3_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xsh3d sh3_3 n3_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh0a in_p sh0_mid vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh0b sh0_mid in_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh1a n1_p sh1_mid vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh1b sh1_mid n1_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh2a n2_p sh2_mid vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh2b sh2_mid n2_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh3a n3_p sh3_mid vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xsh3b sh3_mid n3_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * termination
-xtm3a n3_p tm3_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xtm3b tm3_1 tm3_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xtm3c tm3_2 tm3_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-xtm3d tm3_3 n3_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtm3a n3_p tm3_mid vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+xtm3b tm3_mid n3_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * control inverters
 xi0n tap0_b tap0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
@@ -44,33 +45,41 @@ xi2p tap2_b tap2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4
 xi3n tap3_b tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xi3p tap3_b tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
-* Tap switches. Each PMOS sits in its own n-well tied to its tap. With the well at
-* vdd, a 1.0 V common mode at 1.62 V and ss -40 C leaves both devices below
-* threshold, and the tied well alone brings the PMOS back on.
+* Tap switches. Each PMOS of taps 1 to 3 sits in its own n-well tied to its tap.
+* With the well at vdd, a 1.0 V common mode at 1.62 V and ss -40 C leaves both
+* devices below threshold, and the tied well alone brings the PMOS back on.
 
 * tap 0
+* The tap-0 wells are switched, to the pin while tap 0 is on and to vdd while it
+* is off. A well tied to the pin forward biases the off switch's drain junction
+* at the low codes, where the pin swings 7/8 of its signal away from the gates,
+* and so set the HD3 at the stage-1 gates at 125 C.
 xt0pn in_p tap0 g_p vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=77.4 ps=77.4 $ helps at tt and ff, off at ss -40 C
-xt0pp in_p tap0_b g_p in_p sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=200 ad=87 as=87 pd=416 ps=416 $ under 150 Ohm at ss -40 C, 1.62 V, 1.0 V common mode
+xt0pp in_p tap0_b g_p well0_p sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=200 ad=87 as=87 pd=416 ps=416 $ under 150 Ohm at ss -40 C, 1.62 V, 1.0 V common mode
+xwell0pv well0_p tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in its own well at vdd
+xwell0pt well0_p tap0_b in_p well0_p sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ carries only junction leakage
 xt0nn in_n tap0 g_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=77.4 ps=77.4
-xt0np in_n tap0_b g_n in_n sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=200 ad=87 as=87 pd=416 ps=416
+xt0np in_n tap0_b g_n well0_n sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=200 ad=87 as=87 pd=416 ps=416
+xwell0nv well0_n tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xwell0nt well0_n tap0_b in_n well0_n sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * tap 1
-xt1pn n1_p tap1 g_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
-xt1pp n1_p tap1_b g_p n1_p sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=66 ad=29 as=29 pd=138 ps=138 $ a third of tap 0, behind 0.5 kOhm of ladder
-xt1nn n1_n tap1 g_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
-xt1np n1_n tap1_b g_n n1_n sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=66 ad=29 as=29 pd=138 ps=138
+xt1pn n1_p tap1 g_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
+xt1pp n1_p tap1_b g_p n1_p sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276 $ 200 Ohm at ss -40 C and a 1.0 V common mode, beside about Ru/2 of ladder
+xt1nn n1_n tap1 g_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
+xt1np n1_n tap1_b g_n n1_n sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276
 
 * tap 2
-xt2pn n2_p tap2 g_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
-xt2pp n2_p tap2_b g_p n2_p sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=66 ad=29 as=29 pd=138 ps=138
-xt2nn n2_n tap2 g_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
-xt2np n2_n tap2_b g_n n2_n sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=66 ad=29 as=29 pd=138 ps=138
+xt2pn n2_p tap2 g_p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=8.7 as=8.7 pd=38.7 ps=38.7
+xt2pp n2_p tap2_b g_p n2_p sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=99 ad=43.5 as=43.5 pd=207 ps=207 $ 270 Ohm at ss -40 C and 1.0 V
+xt2nn n2_n tap2 g_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=8.7 as=8.7 pd=38.7 ps=38.7
+xt2np n2_n tap2_b g_n n2_n sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=99 ad=43.5 as=43.5 pd=207 ps=207
 
 * tap 3
-xt3pn n3_p tap3 g_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
-xt3pp n3_p tap3_b g_p n3_p sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=66 ad=29 as=29 pd=138 ps=138
-xt3nn n3_n tap3 g_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=25.8 ps=25.8
-xt3np n3_n tap3_b g_n n3_n sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=66 ad=29 as=29 pd=138 ps=138
+xt3pn n3_p tap3 g_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
+xt3pp n3_p tap3_b g_p n3_p sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276 $ as tap 1, since codes 4 to 7 were the slowest with 100 um
+xt3nn n3_n tap3 g_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
+xt3np n3_n tap3_b g_n n3_n sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276
 
 * estimated wire load, with the switch n-wells on the pin and tap nets
 Cwire_g_p g_p vss 30f

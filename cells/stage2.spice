@@ -12,10 +12,13 @@ Cwell_n src_n vdd 380f $ estimated island to deep n-well junction, 1100 um2
 * 5 Ru under each tail unit, as in stage 1. Stage 2 gains near unity at code
 * 31, so its sources swing with the full output and 8 Ru left the tails in
 * triode at the negative peak with the stage outputs at 0.69 vdd.
-xtail_pa src_p ntail_stage2 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650 $ 20 tail units of 28/2
-xtail_pb src_p ntail_stage2 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
-xtail_na src_n ntail_stage2 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
-xtail_nb src_n ntail_stage2 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=2 nf=80 ad=162 as=162 pd=650 ps=650
+* The units are 28/1, half the length of stage 1's, for a lower Vdsat. With
+* fine2 = 0 the sources swing by 0.32 Vpp a side, and units of 28/2 met
+* their saturation edge at the negative peak at 125 C.
+xtail_pa src_p ntail_stage2 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=1 nf=80 ad=162 as=162 pd=650 ps=650 $ 20 tail units of 28/1
+xtail_pb src_p ntail_stage2 tail_p vss sky130_fd_pr__nfet_01v8 w=560 l=1 nf=80 ad=162 as=162 pd=650 ps=650
+xtail_na src_n ntail_stage2 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=1 nf=80 ad=162 as=162 pd=650 ps=650
+xtail_nb src_n ntail_stage2 tail_n vss sky130_fd_pr__nfet_01v8 w=560 l=1 nf=80 ad=162 as=162 pd=650 ps=650
 * source resistors, Ru/8 per side
 xtail_rp1 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xtail_rp2 tail_p vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -86,9 +89,10 @@ xstep_n2 step_n2 step_n1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_n1 step_n1 src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * Output pole against the source zero. The tails, the well islands and the
-* pairs put about 1 pF on each source, so without this capacitor the heavily
-* degenerated stage peaks by 4 dB near 200 MHz.
-xcomp out_p out_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF
+* pairs load each source, so without this capacitor the heavily degenerated
+* stage peaks near 200 MHz. Its size trades the peaking at fine2 = 0 (code 24
+* at ss, 125 C with low resistors) against the bandwidth at fine2 = 1.
+xcomp out_p out_n sky130_fd_pr__cap_mim_m3_1 w=11 l=10 $ about 0.23 pF
 
 * estimated wire loads
 Cwire_out_p out_p vss 40f $ estimated wire load
