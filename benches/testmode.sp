@@ -4,7 +4,7 @@
 
 .param vcm = 1.1
 .param core_min = 0.017
-.param k_inj = {8 / 968}
+.param k_inj = {4 / 940}
 .param source_open = 1e9
 
 .csparam core_min = {core_min}

@@ -49,8 +49,8 @@ ximip minus_b minus_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * transmission gate reaches kilohms at ss -40 C and 1.62 V. Top arms of 8, 10 or
 * 12 Ru over bottom arms of 20, 18 or 16 Ru give 20/28, 18/28 or 16/28 of vdd
 * (plus, short, minus on the positive side). The short at 18/28 vdd keeps the
-* stage-1 tails 80 mV clear of triode at 1.62 V and 125 C. Against the 2 Ru
-* differential ladder input this puts +-8/968 of vdd (k_inj = 0.008264) across
+* stage-1 tails 80 mV clear of triode at 1.62 V and 125 C. Against the Ru
+* differential ladder input this puts +-4/940 of vdd (k_inj = 0.004255) across
 * the pins.
 
 * divider, positive side

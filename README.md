@@ -97,7 +97,7 @@ These figures come from `signoff run signoff/stage1.toml` on this revision (extr
 
 Every control is a true-polarity 0/vdd level. gain_register takes clk (the ADC sample clock, up to 80 MHz), rst_n (asserted asynchronously, released synchronously) and code[4:0], decodes the code before its flip-flops so that all eight controls change together on the rising edge, and resets to code 0. Code 31 selects tap0, fine1 = 111 and fine2 = 1.
 
-In production test the tester sets test_en, measures the output offset with the inputs shorted to 18/28 of vdd, first with oc_en low (the open offset) and then with oc_en high (the corrected offset, after 100 us), then sets test_inject with test_negative low and high, and takes the gain as the difference of the two test-pad voltages over 2·k_inj·vdd with k_inj = 8/968. test_inject high turns the loop off and clears its correction, so the injection reads the open amplifier's DC gain.
+In production test the tester sets test_en, measures the output offset with the inputs shorted to 18/28 of vdd, first with oc_en low (the open offset) and then with oc_en high (the corrected offset, after 100 us), then sets test_inject with test_negative low and high, and takes the gain as the difference of the two test-pad voltages over 2·k_inj·vdd with k_inj = 4/940. test_inject high turns the loop off and clears its correction, so the injection reads the open amplifier's DC gain.
 
 ## Modes
 

@@ -188,7 +188,7 @@ For each code:
 2. Set oc_en high, wait 100 us, and read the pads again as the corrected output offset.
 3. Set test_inject high with test_negative low, and read the pads (V+).
 4. Set test_negative high, and read the pads again (V-).
-5. Take the DC gain as (V+ - V-) / (2·k_inj·vdd), with k_inj = 8/968.
+5. Take the DC gain as (V+ - V-) / (2·k_inj·vdd), with k_inj = 4/940.
 
 test_inject high turns the offset loop off and clears its correction whatever oc_en says, so steps 3 and 4 read the open amplifier. The difference of the two injections cancels the offset and the even-order error. The test-mode gain agrees with the normal-mode gain at 1 MHz within the figure in the results table, at every corner.
 
