@@ -212,3 +212,38 @@ The plan for the offset loop and the power-down mode was reviewed before the cir
      - moderate
      - Matched PMOS return sources at the stage-1 outputs alone.
      - oc_common_mode, 0.014 mV worst against 5 mV, and the stage-2 shift that oc_range prints, 0.020 mV worst.
+
+Review of the modes landing
+---------------------------
+
+The circuit with the offset loop and power-down was read again, and runs outside the benches checked the rows that were judged at one code only. L1, L10, L11 and L12 concern the gain codes and are closed below. L2 to L9 concern the modes and are still open in signoff/pending. A "before" figure comes from the review's runs or from signoff sim on the circuit before the repair, an "after" figure from `signoff run signoff/gainstep.toml` on the revision of this table (stage 1 extracted, the other blocks as schematics, five corners), unless the row names a hand-run deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - HD3 at 0.5 Vpp out misses at every code with fine2 = 0 at the hot corners: -43.6 dBc at code 0 at ss_hot and -41.7 dBc at ss_hot_low (1.1 V common mode). The stage-2 tails sit 13 mV above their edge at the negative source peak, and at code 0 the off tap-0 switch's drain junction opens on the pin swing.
+     - serious
+     - Stage-2 tail units of 28/1 with their reference line (note on the stage-2 tail headroom), and tap-0 wells switched to vdd while tap 0 is off (note on the off tap-0 switch).
+     - hd3_codes, codes 0 to 7, 8, 16 and 24 at 1.0, 1.1 and 1.2 V: -55.13 dBc worst (ss_hot_low, 1.0 V, code 5). The crossings table runs it at six crossings.
+   * - L10
+     - The middle taps drive the stage-1 gates from about Ru, so code 15 gives 60.1 MHz at ss_cold against 100.9 MHz at code 31.
+     - serious
+     - R-2R ladder of half the impedance, larger tap-1, tap-2 and tap-3 switches (note on the middle taps). The input resistance is Ru/2 a side and k_inj is 4/940.
+     - bw_codes over all 32 codes: 74.2 MHz worst (ss_hot, code 7) against 60 MHz. The 80 MHz aim for the later layouts is not reached.
+   * - L11
+     - Code 24 peaks by 1.06 dB at ss_hot_low, because the stage-2 source zero sits 1.5 times lower with fine2 = 0.
+     - moderate
+     - The shorter stage-2 tails took capacitance off the sources, and the compensation capacitor went from 12 x 12 to 11 x 10 um (note on the stage-2 peaking).
+     - peaking_codes over all 32 codes: 0.36 dB worst (ss_hot_low, code 24) against 0.5 dB.
+   * - L12
+     - The README gave the code-31 bandwidth at ss_hot_low, where the run gives it at ss_cold.
+     - minor
+     - The README's results table takes every corner from the run's table.
+     - The README's results table on this revision.

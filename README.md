@@ -20,7 +20,7 @@ An output offset loop integrates the output difference and injects a correcting 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks, the offset loop among them, from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks, the offset loop among them, from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|

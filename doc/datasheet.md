@@ -24,7 +24,7 @@ An R-2R ladder gives four coarse steps of 6.02 dB, and transmission gates connec
 
 | Pin | Direction | Description |
 |---|---|---|
-| in_p, in_n | in | Differential input, DC-coupled, common mode 1.0 to 1.2 V |
+| in_p, in_n | in | Differential input, DC-coupled, common mode 1.0 to 1.2 V, 1 kOhm differential input resistance and no common-mode load |
 | out_p, out_n | out | To the ADC sampling capacitors, 2 pF per side, 0.5 Vpp differential at full scale |
 | test_p, test_n | out | Analog test pads, driven only in test mode |
 | tap0..tap3 | in | One-hot coarse select, tap0 = 0 dB to tap3 = -18.06 dB |
@@ -68,7 +68,7 @@ The register splits the code into coarse = code[4:3], fine2 = code[2] and the st
 | code[2] | fine2 | 0 or +3 dB |
 | code[1:0] = 0, 1, 2, 3 | fine1 = 000, 001, 011, 111 | 0, 0.75, 1.5, 2.25 dB |
 
-When you assert rst_n, the outputs go to code 0 at once. After you release it, the outputs follow the code from the third rising edge of clk. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the 1 kohm ladder input costs the system about 0.4 dB ahead of the pins, which the figures below do not include.
+When you assert rst_n, the outputs go to code 0 at once. After you release it, the outputs follow the code from the third rising edge of clk. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which the figures below do not include.
 
 ## Modes
 
@@ -176,6 +176,14 @@ The largest step errors sit at the coarse boundaries (codes 8, 16 and 24), where
 
 ![HD3 against corner](plots/hd3_corner.png)
 
+A time-gain ramp holds the low codes while the echoes are largest, so HD3 is also given at full-scale output over codes 0 to 7 (every stage setting with its largest input at the pins) and codes 8, 16 and 24 (the largest input at each other tap), worst of the three input common modes.
+
+![HD3 against code](plots/hd3_code.png)
+
+The -3 dB frequency depends on the code. The fine2 = 1 codes behind taps 1 to 3 are the slowest, and the fine2 = 0 codes behind tap 0 the fastest, where a small peaking (0.36 dB at most, code 24 at ss_hot_low) remains.
+
+![Bandwidth against code](plots/bw_code.png)
+
 ![Input-referred noise at code 31](plots/noise31.png)
 
 ## Production test
@@ -271,7 +279,7 @@ Stage 1 with its degeneration switch array is drawn and extracted, 156 by 203 um
 
 ## Known limitations
 
-- The tap-switch PMOS wells sit on their taps, and at hot corners the largest code-0 inputs can open a drain junction. No row covers distortion at the low codes.
+- The lowest -3 dB frequency over the codes is 74 MHz (code 7, ss_hot), with the ladder, stage 2 and the buffer still as schematics with estimated wire loads. Their layouts will lower it.
 - The test-mode error reaches 0.203 dB at ff, 125 C, 1.98 V with a 1.0 V input common mode, because the test common mode of 18/28 of vdd is 1.27 V there. This is recorded in doc/crossings.md, from a run with the offset loop in the circuit.
 - The offset aim of 1 mV for the open amplifier is not reached. The stretch row of 2 mV is met, and with the loop on the output offset is about 0.5 mV sigma at every code.
 - The window detector's threshold follows the bias current times a resistance, like the amplifier's own clipping level, and runs from 0.32 V at ss_cold to 0.60 V at ss_hot_low. Signals near full scale at ss_cold come within 0.07 V of it.
