@@ -20,48 +20,52 @@ An output offset loop integrates the output difference and injects a correcting 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks, the offset loop among them, from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Each corner in the Where column is the one that the run's own table gives. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks, the offset loop among them, from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
 | Steps of 0.75 ± 0.3 dB, whole circuit, typical corner | at least 31 | 31 | tt |
 | Steps of 0.75 ± 0.3 dB, every corner | at least 31 | 31 | all |
-| Gain span, code 0 to 31 | at least 21 dB | 23.22 dB | ss_hot_low |
-| Smallest and largest step | 0.45 to 1.05 dB | 0.661 and 0.875 dB | ss_cold, ss_cold |
-| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.125 dB | ss_hot_low |
+| Gain span, code 0 to 31 | at least 21 dB | 23.24 dB | ss_hot_low |
+| Smallest and largest step | 0.45 to 1.05 dB | 0.666 and 0.848 dB | ff_cold, ss_hot_low |
+| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.098 dB | ss_hot_low |
 | Steps that go down | 0 | 0 | all |
 | Steps and reversals over 10 mismatch samples | 31 and 0 | 31 and 0 | tt |
-| Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.19 dB | tt |
-| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.25 dB | ss_hot_low |
-| -3 dB bandwidth, code 31 | at least 60 MHz | 100.9 MHz | ss_hot_low |
-| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -53.6 dBc | ss_hot_low |
-| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -53.1 dBc | ss_hot_low, 1.2 V |
-| Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 8.02 nV/rtHz | ss_hot |
+| Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.21 dB | tt |
+| Code 31 gain, distance from its tt value | at most 1.0 dB | 0.31 dB | ss_hot_low |
+| -3 dB bandwidth, code 31 | at least 60 MHz | 101.9 MHz | ss_hot |
+| Lowest -3 dB bandwidth over all 32 codes | at least 60 MHz | 74.2 MHz (code 7) | ss_hot |
+| Largest peaking above the 5 MHz gain over all 32 codes | at most 0.5 dB | 0.36 dB (code 24) | ss_hot_low |
+| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -56.6 dBc | ss_hot_low |
+| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -55.2 dBc | ss_hot_low, 1.0 V |
+| HD3 as above over codes 0 to 7, 8, 16 and 24, input common mode 1.0, 1.1 and 1.2 V | at most -45 dBc | -55.1 dBc (code 5) | ss_hot_low, 1.0 V |
+| Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 8.04 nV/rtHz | ss_hot |
 | Supply power at 1.8 V | at most 12 mW | 7.72 mW | tt |
-| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.067 dB | ff_cold |
-| The same over 10 mismatch samples | at most 0.3 dB | 0.139 dB | tt |
-| Input-referred offset with the loop off, sigma of 30 samples (stretch) | at most 2 mV | 1.57 mV | tt |
-| Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 5.04 us | ss_cold, -40 C |
+| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.065 dB | ff_cold |
+| The same over 10 mismatch samples | at most 0.3 dB | 0.099 dB | tt |
+| Input-referred offset with the loop off, sigma of 30 samples (stretch) | at most 2 mV | 1.71 mV | tt |
+| Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 4.99 us | ss_cold, -40 C |
 | Replica loop phase margin | at least 60 deg | 86.7 deg | ss_hot |
-| Offset-loop corner, lowest and highest over codes 0, 3, 4 and 31 | 10 to 100 kHz | 19.8 and 53.4 kHz | ss_cold, ff_cold |
+| Offset-loop corner, lowest and highest over codes 0, 3, 4 and 31 | 10 to 100 kHz | 19.9 and 53.5 kHz | ss_cold, ff_cold |
 | 1 MHz gain, loop on against loop off, codes 0, 3, 4 and 31 | at most 0.05 dB | 0.036 dB | ff_cold |
-| Corrected output offset, sigma of 30 samples, codes 0 and 31 | at most 1 mV | 0.49 and 0.48 mV | ss_hot |
+| Corrected output offset, sigma of 30 samples, codes 0 and 31 | at most 1 mV | 0.49 and 0.46 mV | ss_hot |
 | Settled output offset, 5.9 mV at the pins, code 27 | at most 1 mV | 0.63 mV | ss_hot_low |
-| From oc_en rising to within 1 mV, same input | at most 100 us | 37.8 us | ss_cold |
+| From oc_en rising to within 1 mV, same input | at most 100 us | 37.7 us | ss_cold |
 | Stage-1 common mode, loop on against off | at most 5 mV | 0.014 mV | ss_hot_low |
 | Offset-loop phase margin, fine2 = 0 and 1 | at least 60 deg | 90.4 deg | ff_cold |
-| Offset-loop gain at 10 Hz, fine2 = 0 | at least 15 dB | 30.6 dB | ss_hot_low |
-| Recovery within 2 mV after 2 us at ten times full scale, burst and one-polarity pulse | at most 10 us | 0.023 us | ss_hot |
-| Supply current with pd high | at most 42 uA | 0.71 uA | ss_hot_low |
+| Offset-loop gain at 10 Hz, fine2 = 0 | at least 15 dB | 30.5 dB | ss_hot_low |
+| Recovery within 2 mV after 2 us at ten times full scale, burst and one-polarity pulse | at most 10 us | 0.017 us | ss_hot |
+| Supply current with pd high | at most 42 uA | 0.71 uA | ss_hot |
 | Wake-up, code-31 gain within 0.1 dB and output common mode within 10 mV | at most 10 us | 4.2 us | ss_cold |
-| Wake-up, output offset within 1 mV, 5.9 mV at the pins | at most 20 us | 14.6 us | ss_hot |
-| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.018 dB | ff_cold |
+| Wake-up, output offset within 1 mV, 5.9 mV at the pins | at most 20 us | 10.4 us | ss_hot |
+| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.020 dB | ff_cold |
+| Verilog-A model -3 dB bandwidth against the transistors, worst of 32 codes | at most 20% | 0.22% | ss_hot_low |
 | Gain register testbench failures (Icarus, and the register driving the model in ngspice) | 0 | 0 | |
 | Register outputs unknown in reset (Icarus) | 0 | 0 | |
 | Routing, DRC and antenna violations of the routed register | 0 | 0 | |
 | Worst setup and hold slack of the register, 80 MHz, slow and fast libraries, 5% derate | at least 0 ns | 5.208 and 0.157 ns | slow, fast |
 
-The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, with the offset loop in the circuit, met all 138 locked rows at the six crossings, with the test-mode error at 0.203 dB (ff, 125 C, 1.98 V, 1.0 V common mode) as its closest figure. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
+The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision, also runs the project's rows hd3_codes, bw_codes and peaking_codes. It met 167 of 168 rows: HD3 over the codes is -53.5 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.2 MHz (ff, 125 C, 1.62 V, high resistors) and the largest peaking 0.36 dB. The stretch row of the open offset, which gates nothing, is missed at ff, 125 C and 1.98 V with 2.03 mV sigma, since the shorter stage-2 tails of this revision raised it by about 0.25 mV at the hot crossings. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
 
 doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
@@ -133,7 +137,7 @@ Other targets:
 | `make layout` | Draws stage 1 into build/layout/stage1.gds |
 | `make extracted` | Extracts stage 1 with `signoff extract` and merges its fingers into build/extracted/stage1_merged.spice, the netlist that the chain benches simulate |
 | `make picture` | Redraws doc/stage1_layout.png from the layout |
-| `make crossings` | Runs the benches of the locked rows at the corner crossings with the loop on and writes doc/crossings.md, outside CI |
+| `make crossings` | Runs the benches of the locked rows, and those of the project's rows hd3_codes, bw_codes and peaking_codes, at the corner crossings with the loop on and writes doc/crossings.md, outside CI |
 | `make model` | Compiles the Verilog-A model to build/models/gainstep.osdi |
 | `make flow` | Takes the gain register through the OpenROAD flow to a routed GDS in build/flow and prints its violations and slacks |
 | `make tgc` | Extracts the model parameters at tt, runs one receive line of time-gain compensation on the model with the offset loop on, reports the output offset at each fine2 rise, and writes doc/tgc.md and doc/tgc.png, outside CI |
@@ -143,7 +147,7 @@ Other targets:
 
 | Configuration | Kind | What it signs off |
 |---|---|---|
-| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, the model against the transistors, the register's testbenches and flow, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode, the offset loop and power-down) |
+| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, the model against the transistors, the register's testbenches and flow, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode and over the codes of a gain ramp, bandwidth and peaking over every code, the model's bandwidth, the offset loop and power-down) |
 | signoff/stage1.toml | analog | The drawn stage 1 alone: DRC, LVS, extraction and its three fine steps |
 
 ## Layout of the repository

@@ -16,8 +16,10 @@ Each bench is run once at the crossings of the specification's ranges that the s
 | offset | offset | vcm=1.1 |
 | startup | startup | temp=T |
 | loop | stability | vcm=1.1 |
+| hd3_codes | hd3_codes | vcm=1.0, vcm=1.1, vcm=1.2 |
+| bw_codes | bw_codes, peaking_codes | vcm=1.1 |
 
-`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. The project's own rows (signoff/gainstep.toml) are not run here.
+`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. Of the project's own rows (signoff/gainstep.toml) only those of hd3_codes and bw_codes are run here, copied from that configuration with their limits.
 
 ## Crossings
 
@@ -34,22 +36,24 @@ Each bench is run once at the crossings of the specification's ranges that the s
 
 | Item | Value |
 |---|---|
-| Revision | db358b6 |
-| Runs | 24 of signoff sim, -j 8, one ngspice thread each |
+| Revision | 8ea4986 |
+| Runs | 24 of signoff sim, -j 6, one ngspice thread each |
 | Unread runs | 0 |
 | Netlists of 24 runs | Schematic of bias, ladder, stage2, buffer, offset_loop and 1 more |
 | Sources during the run | unchanged |
-| Time at ss_cold_1v62_low | 2 min 56 s |
-| Time at ss_hot_1v62_low | 1 min 58 s |
-| Time at ff_hot_1v62_high | 2 min 22 s |
-| Time at ff_hot_1v62_low | 2 min 28 s |
-| Time at ff_cold_1v98_high | 12 min 1 s |
-| Time at ff_hot_1v98_high | 2 min 30 s |
-| Rows | 138 met, 0 missed, 0 with no value |
+| Time at ss_cold_1v62_low | 8 min 8 s |
+| Time at ss_hot_1v62_low | 7 min 47 s |
+| Time at ff_hot_1v62_high | 9 min 55 s |
+| Time at ff_hot_1v62_low | 10 min 37 s |
+| Time at ff_cold_1v98_high | 8 min 43 s |
+| Time at ff_hot_1v98_high | 8 min 43 s |
+| Rows | 167 met, 1 missed, 0 with no value |
 
 ## Missed and without a value
 
-Every row met its limit.
+| Crossing | At | Bench | Row | Value | Unit | Limit | Status | Note |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 2.029497744252978 | mV | at most 2 | missed |  |
 
 ## Every row
 
@@ -57,139 +61,169 @@ Every row met its limit.
 |---|---|---|---|---|---|---|---|---|
 | ss_cold_1v62_low | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ss_cold_1v62_low | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | chain | span | 23.3097 | dB | at least 21 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | chain | step_min | 0.7238 | dB | at least 0.45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | chain | step_max | 0.8012 | dB | at most 1.05 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | chain | span | 23.3024 | dB | at least 21 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | chain | step_min | 0.7248 | dB | at least 0.45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | chain | step_max | 0.7922 | dB | at most 1.05 | met |  |
 | ss_cold_1v62_low | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | ac31 | bandwidth | 147.381 | MHz | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | ac31 | bandwidth | 152.835 | MHz | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | ac31 | bandwidth | 155.258 | MHz | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | hd3 | hd3 | -58.57 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | hd3 | hd3 | -57.67 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | hd3 | hd3 | -57.23 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.101 | dB | at most 1 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | noise31 | noise | 5.26897 | nV/rtHz | at most 9 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | noise31 | noise | 5.13806 | nV/rtHz | at most 9 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | noise31 | noise | 5.10036 | nV/rtHz | at most 9 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | power | power | 6.83764 | mW | at most 12 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | testmode | testmode | 0.0786 | dB | at most 0.3 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | testmode | testmode | 0.0444 | dB | at most 0.3 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | testmode | testmode | 0.0276 | dB | at most 0.3 | met |  |
-| ss_cold_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.4246482955430988 | mV | at most 2 | met |  |
-| ss_cold_1v62_low | temp=-40.0 | startup | startup | 3.91 | us | at most 10 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | loop | stability | 88.07 | deg | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | ac31 | bandwidth | 149.021 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | ac31 | bandwidth | 154.347 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | ac31 | bandwidth | 156.474 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | hd3 | hd3 | -60.82 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | hd3 | hd3 | -61.26 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | hd3 | hd3 | -61.13 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.102 | dB | at most 1 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | noise31 | noise | 5.29865 | nV/rtHz | at most 9 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | noise31 | noise | 5.16875 | nV/rtHz | at most 9 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | noise31 | noise | 5.13148 | nV/rtHz | at most 9 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | power | power | 6.83675 | mW | at most 12 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | testmode | testmode | 0.0784 | dB | at most 0.3 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | testmode | testmode | 0.0433 | dB | at most 0.3 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | testmode | testmode | 0.0271 | dB | at most 0.3 | met |  |
+| ss_cold_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.500778453968079 | mV | at most 2 | met |  |
+| ss_cold_1v62_low | temp=-40.0 | startup | startup | 3.853 | us | at most 10 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | loop | stability | 88.09 | deg | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -60.61 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -59.44 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -58.65 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | bw_codes | bw_codes | 103.868 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.230152 | dB | at most 0.5 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | chain | span | 23.2163 | dB | at least 21 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | chain | step_min | 0.7174 | dB | at least 0.45 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8752 | dB | at most 1.05 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | chain | span | 23.2382 | dB | at least 21 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | chain | step_min | 0.7183 | dB | at least 0.45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8483 | dB | at most 1.05 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 173.963 | MHz | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 163.488 | MHz | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 163.744 | MHz | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | hd3 | hd3 | -54.35 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -53.55 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -53.12 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.252 | dB | at most 1 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.0205 | nV/rtHz | at most 9 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.08697 | nV/rtHz | at most 9 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.11133 | nV/rtHz | at most 9 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | power | power | 9.92805 | mW | at most 12 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.1604 | dB | at most 0.3 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0213 | dB | at most 0.3 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.0448 | dB | at most 0.3 | met |  |
-| ss_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.6921774731144363 | mV | at most 2 | met |  |
-| ss_hot_1v62_low | temp=125.0 | startup | startup | 3.146 | us | at most 10 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | loop | stability | 86.97 | deg | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 164.223 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 151.4 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 150.467 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | hd3 | hd3 | -55.24 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -56.56 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -56.48 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.307 | dB | at most 1 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.0648 | nV/rtHz | at most 9 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.13458 | nV/rtHz | at most 9 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.16084 | nV/rtHz | at most 9 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | power | power | 9.93163 | mW | at most 12 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.1646 | dB | at most 0.3 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0182 | dB | at most 0.3 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.052 | dB | at most 0.3 | met |  |
+| ss_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.9699075140700453 | mV | at most 2 | met |  |
+| ss_hot_1v62_low | temp=125.0 | startup | startup | 2.789 | us | at most 10 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | loop | stability | 87.02 | deg | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -55.13 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -56.49 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -55.6 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | bw_codes | bw_codes | 104.552 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.359977 | dB | at most 0.5 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | chain | span | 23.33 | dB | at least 21 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | chain | step_min | 0.7308 | dB | at least 0.45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | chain | step_max | 0.7765 | dB | at most 1.05 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | chain | span | 23.3253 | dB | at least 21 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | chain | step_min | 0.7324 | dB | at least 0.45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | chain | step_max | 0.7704 | dB | at most 1.05 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | ac31 | bandwidth | 89.6796 | MHz | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | ac31 | bandwidth | 89.0547 | MHz | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | ac31 | bandwidth | 89.3045 | MHz | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | hd3 | hd3 | -57.74 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | hd3 | hd3 | -57.55 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | hd3 | hd3 | -56.76 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | spread31 | gain31_spread | 0.251 | dB | at most 1 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | noise31 | noise | 8.06141 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | noise31 | noise | 8.08466 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | noise31 | noise | 8.1112 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | power | power | 7.1064 | mW | at most 12 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | testmode | testmode | 0.1579 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | testmode | testmode | 0.1126 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | testmode | testmode | 0.071 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.641554302248093 | mV | at most 2 | met |  |
-| ff_hot_1v62_high | temp=125.0 | startup | startup | 3.699 | us | at most 10 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | loop | stability | 86.65 | deg | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | ac31 | bandwidth | 93.3263 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | ac31 | bandwidth | 92.3659 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | ac31 | bandwidth | 92.4411 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | hd3 | hd3 | -57.59 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | hd3 | hd3 | -57.63 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | hd3 | hd3 | -56.84 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | spread31 | gain31_spread | 0.258 | dB | at most 1 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | noise31 | noise | 8.0769 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | noise31 | noise | 8.10052 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | noise31 | noise | 8.1274 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | power | power | 7.10701 | mW | at most 12 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | testmode | testmode | 0.1598 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | testmode | testmode | 0.114 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | testmode | testmode | 0.0718 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.9015867653094027 | mV | at most 2 | met |  |
+| ff_hot_1v62_high | temp=125.0 | startup | startup | 3.343 | us | at most 10 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | loop | stability | 86.73 | deg | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | hd3_codes | hd3_codes | -55.47 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | hd3_codes | hd3_codes | -55.83 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | hd3_codes | hd3_codes | -55.18 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | bw_codes | bw_codes | 69.153 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | bw_codes | peaking_codes | 0.028313 | dB | at most 0.5 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | chain | span | 23.2626 | dB | at least 21 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | chain | step_min | 0.7193 | dB | at least 0.45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8291 | dB | at most 1.05 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | chain | span | 23.2687 | dB | at least 21 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | chain | step_min | 0.7202 | dB | at least 0.45 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8172 | dB | at most 1.05 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 140.692 | MHz | at least 60 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 137.419 | MHz | at least 60 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 137.929 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 138.599 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 134.419 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 134.326 | MHz | at least 60 | met |  |
 | ff_hot_1v62_low | vcm=1.0 | hd3 | hd3 | -54.67 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -54.62 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -54.12 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.366 | dB | at most 1 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.11761 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.15212 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.17716 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | power | power | 9.67483 | mW | at most 12 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.1677 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0942 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.047 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.6901902492682834 | mV | at most 2 | met |  |
-| ff_hot_1v62_low | temp=125.0 | startup | startup | 3.04 | us | at most 10 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | loop | stability | 86.94 | deg | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -55.02 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -54.54 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.393 | dB | at most 1 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.15277 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.18842 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.21435 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | power | power | 9.67678 | mW | at most 12 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.1704 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0941 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.0459 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.9655197387542471 | mV | at most 2 | met |  |
+| ff_hot_1v62_low | temp=125.0 | startup | startup | 2.724 | us | at most 10 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | loop | stability | 87.01 | deg | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -53.51 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -54.74 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -54.47 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | bw_codes | bw_codes | 95.9547 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.013652 | dB | at most 0.5 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | chain | span | 23.4498 | dB | at least 21 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | chain | step_min | 0.6446 | dB | at least 0.45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | chain | span | 23.4382 | dB | at least 21 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | chain | step_min | 0.6496 | dB | at least 0.45 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | step_max | 0.7825 | dB | at most 1.05 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | ac31 | bandwidth | 90.6335 | MHz | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | ac31 | bandwidth | 89.9971 | MHz | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | ac31 | bandwidth | 90.1323 | MHz | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | hd3 | hd3 | -62.0 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | hd3 | hd3 | -62.27 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | hd3 | hd3 | -62.31 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.15 | dB | at most 1 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | noise31 | noise | 5.44012 | nV/rtHz | at most 9 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | noise31 | noise | 5.44345 | nV/rtHz | at most 9 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | noise31 | noise | 5.4323 | nV/rtHz | at most 9 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | power | power | 6.41287 | mW | at most 12 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | testmode | testmode | 0.0596 | dB | at most 0.3 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | testmode | testmode | 0.0507 | dB | at most 0.3 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | testmode | testmode | 0.0462 | dB | at most 0.3 | met |  |
-| ff_cold_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.5261158336877625 | mV | at most 2 | met |  |
-| ff_cold_1v98_high | temp=-40.0 | startup | startup | 4.806 | us | at most 10 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | loop | stability | 88.48 | deg | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | ac31 | bandwidth | 98.9052 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | ac31 | bandwidth | 98.088 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | ac31 | bandwidth | 98.2346 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | hd3 | hd3 | -62.01 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | hd3 | hd3 | -62.28 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | hd3 | hd3 | -62.32 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.151 | dB | at most 1 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | noise31 | noise | 5.46228 | nV/rtHz | at most 9 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | noise31 | noise | 5.4656 | nV/rtHz | at most 9 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | noise31 | noise | 5.4545 | nV/rtHz | at most 9 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | power | power | 6.41355 | mW | at most 12 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | testmode | testmode | 0.0581 | dB | at most 0.3 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | testmode | testmode | 0.0479 | dB | at most 0.3 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | testmode | testmode | 0.0434 | dB | at most 0.3 | met |  |
+| ff_cold_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.568955910010872 | mV | at most 2 | met |  |
+| ff_cold_1v98_high | temp=-40.0 | startup | startup | 4.789 | us | at most 10 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | loop | stability | 88.49 | deg | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | hd3_codes | hd3_codes | -56.93 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | hd3_codes | hd3_codes | -57.26 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | hd3_codes | hd3_codes | -57.28 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | bw_codes | bw_codes | 73.2426 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | bw_codes | peaking_codes | 0.02499 | dB | at most 0.5 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | chain | span | 23.434 | dB | at least 21 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | chain | step_min | 0.6582 | dB | at least 0.45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | chain | span | 23.424 | dB | at least 21 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | chain | step_min | 0.6646 | dB | at least 0.45 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | step_max | 0.7809 | dB | at most 1.05 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | ac31 | bandwidth | 86.0233 | MHz | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | ac31 | bandwidth | 84.7715 | MHz | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | ac31 | bandwidth | 84.6186 | MHz | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | hd3 | hd3 | -62.32 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | hd3 | hd3 | -62.69 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | hd3 | hd3 | -62.61 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.027 | dB | at most 1 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | noise31 | noise | 7.89247 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | noise31 | noise | 7.91801 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | noise31 | noise | 7.92951 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | power | power | 9.19073 | mW | at most 12 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | testmode | testmode | 0.2032 | dB | at most 0.3 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | testmode | testmode | 0.1708 | dB | at most 0.3 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | testmode | testmode | 0.1478 | dB | at most 0.3 | met |  |
-| ff_hot_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.7876284547347483 | mV | at most 2 | met |  |
-| ff_hot_1v98_high | temp=125.0 | startup | startup | 3.144 | us | at most 10 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | loop | stability | 86.48 | deg | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | ac31 | bandwidth | 93.7212 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | ac31 | bandwidth | 92.1335 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | ac31 | bandwidth | 91.9228 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | hd3 | hd3 | -62.21 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | hd3 | hd3 | -62.58 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | hd3 | hd3 | -62.5 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.029 | dB | at most 1 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | noise31 | noise | 7.90496 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | noise31 | noise | 7.93054 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | noise31 | noise | 7.94206 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | power | power | 9.19304 | mW | at most 12 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | testmode | testmode | 0.2048 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | testmode | testmode | 0.1712 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | testmode | testmode | 0.1482 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 2.029497744252978 | mV | at most 2 | missed |  |
+| ff_hot_1v98_high | temp=125.0 | startup | startup | 3.041 | us | at most 10 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | loop | stability | 86.55 | deg | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | hd3_codes | hd3_codes | -57.77 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | hd3_codes | hd3_codes | -58.23 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | hd3_codes | hd3_codes | -58.11 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | bw_codes | bw_codes | 69.4567 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | bw_codes | peaking_codes | 0.026904 | dB | at most 0.5 | met |  |

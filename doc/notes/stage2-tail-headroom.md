@@ -28,3 +28,4 @@ The stage-2 tail units are now 28/1 in place of 28/2, and the unit of the stage-
 The hand-run deck above, at code 24 and a 1.1 V common mode, went from -43.6 to -58.0 dBc with the shorter tails, and code 28 from -54.0 to -56.4 dBc. noise31 at ss_hot went from 8.019 to 8.046 nV/rtHz in a hand-run copy of its run folder. The signoff run after every repair of this review gives -55.13 dBc as the worst of codes 0 to 7, 8, 16 and 24 over the five corners and three common modes (ss_hot_low, 1.0 V, code 5), and -58.2 dBc or better at ss_hot.
 
 Note that the tails near their edge had also shunted the stage-2 sources and raised its gain at the hot corners. Without that the code-31 gain at ss_hot_low sits 0.31 dB below tt, against 0.25 dB before, and the open offset sigma rose from 1.57 to 1.71 mV with the smaller tail area (signoff run, stage 1 extracted).
+At the corner crossings (`make crossings`) the open offset reached 2.03 mV sigma at ff, 125 C and 1.98 V with high resistors, against 1.79 mV before, which misses the 2 mV of the stretch row there.
