@@ -249,18 +249,14 @@ proc cubic_terms {first third} {
     return [list $hd3 $sign $amplitude]
 }
 
-# Worst absolute difference of two gain lists, code by code
-proc worst_error {model chain} {
-    if {[llength $model] != [llength $chain] || [llength $model] == 0} {
-        error "[llength $model] model gains against [llength $chain] chain gains"
-    }
+# Largest value of a list and its index, the code it belongs to
+proc worst_of {values} {
     set worst 0.0
-    set code 0
     set where 0
-    foreach a $model b $chain {
-        set difference [expr {abs($a - $b)}]
-        if {$difference > $worst} {
-            set worst $difference
+    set code 0
+    foreach value $values {
+        if {$value > $worst} {
+            set worst $value
             set where $code
         }
         incr code
@@ -268,28 +264,31 @@ proc worst_error {model chain} {
     return [list $worst $where]
 }
 
+# Worst absolute difference of two gain lists, code by code
+proc worst_error {model chain} {
+    if {[llength $model] != [llength $chain] || [llength $model] == 0} {
+        error "[llength $model] model gains against [llength $chain] chain gains"
+    }
+    return [worst_of [lmap a $model b $chain {expr {abs($a - $b)}}]]
+}
+
 # Largest distance of the model's bandwidths from the chain's, code by code, in percent
 proc worst_distance {model chain} {
     if {[llength $model] != [llength $chain] || [llength $model] == 0} {
         error "[llength $model] model bandwidths against [llength $chain] chain bandwidths"
     }
-    set worst 0.0
     set code 0
-    set where 0
+    set distances {}
     foreach a $model b $chain {
         foreach value [list $a $b] {
             if {![string is double -strict $value] || !($value > 0)} {
                 error "bandwidths '$a' and '$b' at code $code are not both positive numbers"
             }
         }
-        set distance [expr {100.0 * abs($a - $b) / $b}]
-        if {$distance > $worst} {
-            set worst $distance
-            set where $code
-        }
+        lappend distances [expr {100.0 * abs($a - $b) / $b}]
         incr code
     }
-    return [list $worst $where]
+    return [worst_of $distances]
 }
 
 # Pole factor of every tap and fine setting, the bandwidth of its code over that of code 31
