@@ -14,6 +14,7 @@ namespace eval ::crossings {
         {ff_hot_1v62_low   ff 1.62 125 low}
         {ff_cold_1v98_high ff 1.98 -40 high}
         {ff_hot_1v98_high  ff 1.98 125 high}
+        {ff_hot_1v98_low   ff 1.98 125 low}
     }
 
     # Leaf cells, stage 1 from its extracted layout
@@ -44,6 +45,9 @@ namespace eval ::crossings {
         loop     {rows stability deck benches/loop.sp post {tclsh benches/post/loop.tcl}}
         hd3_codes {rows hd3_codes project 1 deck benches/hd3_codes.sp post {tclsh benches/post/hd3_codes.tcl}}
         bw_codes {rows {bw_codes peaking_codes} project 1 deck benches/bw_codes.sp}
+        powerdown {rows {pd_current wake wake_offset} project 1 deck benches/powerdown.sp
+                   post {tclsh benches/post/powerdown.tcl}}
+        pd_hold  {rows pd_hold project 1 deck benches/pd_hold.sp post {tclsh benches/post/pd_hold.tcl}}
     }
 
     # The project's own rows of benches marked project are copied from here
@@ -130,8 +134,12 @@ proc ::crossings::write_config {path crossing names} {
     }
     foreach bench $names {
         if {[dict exists $benches $bench project]} {
+            # Drop a row's own corners, which the crossing replaces
             foreach table [project_specs $project_config [dict get $benches $bench rows]] {
-                lappend lines "" $table
+                set kept [lmap line [split $table \n] {
+                    expr {[regexp {^(corners|reason) = } $line] ? [continue] : $line}
+                }]
+                lappend lines "" [join $kept \n]
             }
         }
     }
@@ -345,7 +353,7 @@ proc ::crossings::write_table {path settings crossings results} {
         set points [lsort [dict keys [dict filter [groups {name ss 1.8 T typ} $names] script {point group} {expr {$bench in $group}}]]]
         lappend lines "| $bench | [join [dict get $benches $bench rows] {, }] | [join $points {, }] |"
     }
-    lappend lines "" "`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. Of the project's own rows (signoff/gainstep.toml) only those of hd3_codes and bw_codes are run here, copied from that configuration with their limits." ""
+    lappend lines "" "`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. Of the project's own rows (signoff/gainstep.toml) only those of hd3_codes, bw_codes, powerdown and pd_hold are run here, copied from that configuration with their limits. pd_hold, which that configuration judges at ss_hot and ss_hot_low alone, is judged at every crossing too." ""
 
     lappend lines "## Crossings" "" "| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |" "|---|---|---|---|---|"
     foreach crossing $crossings {

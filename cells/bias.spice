@@ -11,7 +11,7 @@ xcore_pmirror core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.6
 
 * power-down inverter
 xpd_invn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xpd_invp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xpd_invp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ l=0.15 leaked 0.37 uA at ff 125 C
 
 * Park the core at zero current, core_p at vdd and core_n at vss, which is
 * the state that the start-up branch leaves from when pd falls.
@@ -72,7 +72,7 @@ xntail_stage2_bypass ntail_stage2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ abo
 * neared triode at the swing peaks and set HD3 at 125 C.
 * The divider is cut at vdd rather than at vss, so that in power-down every
 * tap, loop_ref included, rests at vss with the other bias lines.
-xpd_divider divider_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28 $ moves rep_ref by under 1 mV at every corner
+xpd_divider divider_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=40 ad=58 as=58 pd=223.2 ps=223.2 $ l=0.15 leaked 5.4 uA at ff 125 C, w=200 keeps rep_ref within 0.6 mV
 xdivider1 divider_top divider_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider2 divider_1 divider_2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xdivider3 divider_2 divider_3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -1,48 +1,50 @@
 * gainstep test mode
 .subckt testmode vdd vss in_p in_n out_p out_n test_p test_n test_en test_inject test_negative pd
 
-* control inverters
+* Control gates. Each PMOS is drawn at 0.25 um, because at 0.15 um an off PMOS
+* with vdd across it leaks about 0.2 uA/um at ff, 125 C and 1.98 V, and at
+* 0.25 um four decades less. The controls are static.
 xipdn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xipdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xipdp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xiinjn inject_b test_inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xiinjp inject_b test_inject vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xiinjp inject_b test_inject vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xinegn negative_b test_negative vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xinegp negative_b test_negative vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xinegp negative_b test_negative vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * Gate test_en with pd, so that in power-down every divider, the pin short and
 * the output switches are off whatever the test controls say.
 xienn en_b test_en en_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xienpd en_s pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xienp en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xienpdp en_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xienp en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xienpdp en_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xitestn test_on en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xitestp test_on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xitestp test_on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * short, plus and minus decode
 xoshna short_on en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xoshnb short_on test_inject vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xoshpa sh_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xoshpb short_on test_inject sh_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xoshpa sh_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xoshpb short_on test_inject sh_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xishn short_b short_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xishp short_b short_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xishp short_b short_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xoijna inject_on en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xoijnb inject_on inject_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xoijpa ij_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xoijpb inject_on inject_b ij_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xoijpa ij_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xoijpb inject_on inject_b ij_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xiijn inject_on_b inject_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xiijp inject_on_b inject_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xiijp inject_on_b inject_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xoplna plus_on inject_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xoplnb plus_on test_negative vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xoplpa pl_s inject_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xoplpb plus_on test_negative pl_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xoplpa pl_s inject_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xoplpb plus_on test_negative pl_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xipln plus_b plus_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xiplp plus_b plus_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xiplp plus_b plus_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xomina minus_on inject_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xominb minus_on negative_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xomipa mi_s inject_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xomipb minus_on negative_b mi_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xomipa mi_s inject_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xomipb minus_on negative_b mi_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=4.58 ps=4.58
 ximin minus_b minus_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-ximip minus_b minus_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+ximip minus_b minus_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * Each pin has its own divider, and the switches that pick its ratio sit at the
 * rails. A switch in the injection path would sit near 0.6 vdd, where a
@@ -88,9 +90,12 @@ xrb20p1 b18_p b20p_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrb20p2 b20p_1 b20_p vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * rail switches, positive side
-xst8p t8_p plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6 $ about 25 Ohm at tt, 0.1% of the arm
-xst10p t10_p short_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xst12p t12_p minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+* The PMOS rail switches are off outside test mode with vdd less the pin voltage
+* across them. At 160/0.15 um the six leaked 13 uA into the pins at ff, 125 C
+* and 1.98 V. At 240/0.25 um each has the same on resistance and leaks 1 nA.
+xst8p t8_p plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=69.6 as=69.6 pd=267.84 ps=267.84 $ about 22 Ohm at tt, 0.1% of the arm
+xst10p t10_p short_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=69.6 as=69.6 pd=267.84 ps=267.84
+xst12p t12_p minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=69.6 as=69.6 pd=267.84 ps=267.84
 xsb20p b20_p plus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28 $ about 10 Ohm at tt, 0.05% of the arm
 xsb18p b18_p short_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
 xsb16p b16_p minus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
@@ -142,9 +147,9 @@ xrb20n1 b18_n b20n_1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xrb20n2 b20n_1 b20_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * rail switches, negative side
-xst8n t8_n minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xst10n t10_n short_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
-xst12n t12_n plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
+xst8n t8_n minus_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=69.6 as=69.6 pd=267.84 ps=267.84
+xst10n t10_n short_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=69.6 as=69.6 pd=267.84 ps=267.84
+xst12n t12_n plus_b vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=48 ad=69.6 as=69.6 pd=267.84 ps=267.84
 xsb20n b20_n minus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
 xsb18n b18_n short_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
 xsb16n b16_n plus_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=89.28 ps=89.28
@@ -170,11 +175,12 @@ xshp_p in_p short_b short_mid short_mid sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=
 xshp_n in_n short_b short_mid short_mid sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=178.6 ps=178.6
 
 * Output switches. The buffer output sits near 0.6 V, where the PMOS is weak, and
-* the NMOS alone stays under 100 Ohm against the 1 MOhm meter.
+* the NMOS alone stays under 100 Ohm against the 1 MOhm meter. The PMOS is drawn
+* at 0.25 um, because the outputs rest at vdd in power-down.
 xoutpn out_p test_on test_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xoutpp out_p en_b test_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+xoutpp out_p en_b test_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
 xoutnn out_n test_on test_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
-xoutnp out_n en_b test_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+xoutnp out_n en_b test_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
 
 * estimated wire load
 Cwire_x_p x_p vss 10f

@@ -379,7 +379,7 @@ if {[info script] eq $::argv0} {
                 power testmode offset startup stability gain_nominal step_accuracy steps_mismatch monotonic_mismatch
                 testmode_mismatch hd3_common_mode oc_corner_low oc_corner_high oc_inband oc_residual_code0
                 oc_residual_code31 oc_range oc_settle oc_common_mode oc_phase_margin oc_loop_gain overload_recovery
-                pd_current wake wake_offset hd3_codes bw_codes peaking_codes} {
+                pd_current wake wake_offset pd_hold hd3_codes bw_codes peaking_codes} {
             dict set sources $name $transistors
         }
         set results [results_table [read_text [file join $spec table.md]] [read_text [file join $spec values.csv]] $sources]

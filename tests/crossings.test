@@ -64,6 +64,18 @@ test crossings-config-project "a bench of the project's own rows brings its rows
     removeDirectory crossings_project
 } -result {1 1 2 0}
 
+test crossings-config-own-corners "a project row judged at its own corners loses them at a crossing" -setup {
+    set folder [makeDirectory crossings_own_corners]
+} -body {
+    set path [file join $folder one.toml]
+    ::crossings::write_config $path $crossing {pd_hold}
+    set text [read_text $path]
+    list [regexp {\[\[spec\]\]\nname = "pd_hold"\nfigure = "pd_hold.pd_hold"\nmax = 20\n} $text] \
+        [regexp {corners = } $text] [regexp {reason = } $text]
+} -cleanup {
+    removeDirectory crossings_own_corners
+} -result {1 0 0}
+
 test crossings-project-missing "a project row that the configuration lacks fails" -setup {
     set folder [makeDirectory crossings_project_missing]
     set path [file join $folder project.toml]

@@ -80,7 +80,15 @@ When you assert rst_n, the outputs go to code 0 at once. After you release it, t
 | Test, injecting | 1 | 1 | x | 0 | Loop off and correction cleared, pads read the open amplifier's DC gain |
 | Power-down | x | x | x | 1 | Every current off, correction held, out_p and out_n at vdd |
 
-test_inject high with test_en low leaves the amplifier in normal mode with the loop off and its correction cleared. Every state of the controls gives a defined output, and no node of the macro floats in any of them.
+test_inject high with test_en low leaves the amplifier in normal mode with the loop off and its correction cleared. Every state of the controls gives a defined output. A few internal nodes are high-impedance by design in some states, and none of them reaches an output:
+
+| Node | High-impedance when | What holds it |
+|---|---|---|
+| Stage-1 gates (g_p, g_n) | No tap bit is high | Gate and junction capacitance only. The gain register always selects exactly one tap |
+| test_p, test_n | test_en low, or pd high | Nothing in the macro. The pads are undriven outside test mode |
+| N-well of the pin-short PMOS pair | The pin short is off | Its junctions to in_p and in_n |
+| Integrator outputs (int_p, int_n) | pd high | The integrating capacitors, which hold the correction |
+
 
 ### Offset loop
 
