@@ -13,8 +13,8 @@ xsink_p out_p nbias vss vss sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=81 as=81 
 xsink_n out_n nbias vss vss sky130_fd_pr__nfet_01v8 w=280 l=2 nf=40 ad=81 as=81 pd=325 ps=325 $ 20 tail units, 0.4 mA
 
 * power-down inverter
-xpd_invn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xpd_invp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xpd_invn pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpd_invp pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * Rest both outputs at vdd in power-down. The follower islands then sit at
 * the deep n-well potential and no junction is forward biased.
