@@ -216,7 +216,7 @@ The plan for the offset loop and the power-down mode was reviewed before the cir
 Review of the modes landing
 ---------------------------
 
-The circuit with the offset loop and power-down was read again, and runs outside the benches checked the rows that were judged at one code only. L1, L10, L11 and L12 concern the gain codes and are closed below. L2 to L9 concern the modes and are still open in signoff/pending. A "before" figure comes from the review's runs or from signoff sim on the circuit before the repair, an "after" figure from `signoff run signoff/gainstep.toml` on the revision of this table (stage 1 extracted, the other blocks as schematics, five corners), unless the row names a hand-run deck.
+The circuit with the offset loop and power-down was read again, and runs outside the benches checked the rows that were judged at one code only. L1, L10, L11 and L12 concern the gain codes, and L2 to L9 concern the modes. All are closed below. A "before" figure comes from the review's runs or from signoff sim on the circuit before the repair, an "after" figure from `signoff run signoff/gainstep.toml` on the revision of this table (stage 1 extracted, the other blocks as schematics, five corners), unless the row names a hand-run deck.
 
 .. list-table::
    :header-rows: 1
@@ -231,12 +231,52 @@ The circuit with the offset loop and power-down was read again, and runs outside
      - HD3 at 0.5 Vpp out misses at every code with fine2 = 0 at the hot corners: -43.6 dBc at code 0 at ss_hot and -41.7 dBc at ss_hot_low (1.1 V common mode). The stage-2 tails sit 13 mV above their edge at the negative source peak, and at code 0 the off tap-0 switch's drain junction opens on the pin swing.
      - serious
      - Stage-2 tail units of 28/1 with their reference line (note on the stage-2 tail headroom), and tap-0 wells switched to vdd while tap 0 is off (note on the off tap-0 switch).
-     - hd3_codes, codes 0 to 7, 8, 16 and 24 at 1.0, 1.1 and 1.2 V: -55.13 dBc worst (ss_hot_low, 1.0 V, code 5). The crossings table runs it at six crossings.
+     - hd3_codes, codes 0 to 7, 8, 16 and 24 at 1.0, 1.1 and 1.2 V: -55.26 dBc worst (ss_hot_low, 1.0 V, code 5). The crossings table runs it at seven crossings.
+   * - L2
+     - The stretch row of the open offset went from 1.32 to 1.57 mV sigma when the loop's devices were added, with the auxiliary pair and its return sources carrying 20 uA a side into the stage-1 outputs while oc_en is low.
+     - moderate
+     - None needed in the circuit. A perturbation run puts the loop's devices at 0.06 mV of 1.47 mV at tt, and taking their mismatch out moves the 30-sample sigma by 0.006 mV. The rise came from a changed random draw, since devices added to the bias, which is expanded first, gave the stages new draws (note on the open offset with the loop in place).
+     - offset, 1.70 mV (tt, 30 samples, stretch). 100 samples give 1.48 mV at tt and 1.69 mV at ff, 125 C, 1.98 V, high resistors (signoff sim).
+   * - L3
+     - The window detector trips 0.07 V above the full-scale peak at ss_cold, so a signal 28% above full scale freezes the loop.
+     - minor
+     - None needed. The datasheet states that the loop then holds its correction.
+     - The datasheet's offset-loop section and known limitations.
+   * - L4
+     - At 5 ns steps the power-down supply current alternates by about 2.8 uA from point to point around its mean, so a plot of the trace is not readable.
+     - minor
+     - None needed. The datasheet states that the figure is the mean of the last microsecond and that a trace must be read as its mean.
+     - pd_current, 0.15 uA worst (ss_hot).
+   * - L5
+     - After 30 ms of power-down at ss, 125 C the held difference had fallen from 107.6 mV to zero, and the output offset was back within 1 mV 27.8 us after the wake (pd_hold bench on the circuit before the repair), against 20 us.
+     - serious
+     - Transmission gates part the integrator pair's drains from the capacitors in power-down, and long-channel NMOS pull the drains to vss (note on the correction lost in a long power-down).
+     - pd_hold at ss_hot and ss_hot_low: 2.4 and 3.5 us, the held difference 107.6 to 106.4 mV after 30 ms. Hand runs of the same deck give 16.6 us after 70 ms and 21.5 us after 100 ms at ss_hot, so the datasheet states 70 ms of hold at 125 C.
+   * - L6
+     - The datasheet said that no node of the macro floats in any control state, but the stage-1 gates with no tap selected, the test pads outside test mode and the n-well of the pin short are held only by capacitance or junctions.
+     - minor
+     - The datasheet lists each high-impedance node with its control state and what holds it, the held integrator outputs in power-down among them.
+     - The datasheet's Modes section.
+   * - L7
+     - reset, the NOR of pd and run, pulsed to 1.35 V for about 0.25 ns at every wake with oc_en high, because run rises three gate delays after pd falls.
+     - minor
+     - reset is the NOR of pd and armed (oc_en and not test_inject), which equals the old function in every steady state and does not wait for run. A probe run at ss_hot after 50 us of power-down shows reset at most 18 uV after the wake.
+     - wake_offset, 10.2 us worst (ss_hot), and pd_hold.
+   * - L8
+     - pbias rested about 0.33 V below vdd in power-down, so the loop's PMOS sources were only weakly off.
+     - minor
+     - A PMOS of 1/0.5 um clamps pbias to vdd while pd is high (1.61999 V at ss_hot in a probe run).
+     - pd_current, 0.15 uA worst over the five corners, against 0.71 uA before the power-down repairs.
+   * - L9
+     - pd_current at ff, 125 C, 1.98 V with low resistors was 23.7 uA against 42 uA: 15.4 uA in the test mode, 5.8 uA in the bias and 1.6 uA in the offset loop, nearly all of it in off PMOS of L = 0.15 um.
+     - moderate
+     - The test mode's rail switches are 240/0.25 um and its control-gate and output PMOS have L = 0.25 um, the bias divider's cut switch is 200/0.25 um and its pd inverter PMOS 2/0.25 um, and every control gate of the loop has L = 0.25 um (notes on the test-mode rail switches, the bias divider switch and the correction lost in a long power-down).
+     - powerdown in `make crossings`: PD_WORST_TEXT. The powerdown bench gives 0.90 uA at ff, 125 C, 1.98 V, low resistors in signoff sim.
    * - L10
      - The middle taps drive the stage-1 gates from about Ru, so code 15 gives 60.1 MHz at ss_cold against 100.9 MHz at code 31.
      - serious
      - R-2R ladder of half the impedance, larger tap-1, tap-2 and tap-3 switches (note on the middle taps). The input resistance is Ru/2 a side and k_inj is 4/940.
-     - bw_codes over all 32 codes: 74.2 MHz worst (ss_hot, code 7) against 60 MHz. The 80 MHz aim for the later layouts is not reached.
+     - bw_codes over all 32 codes: 74.1 MHz worst (ss_hot, code 7) against 60 MHz. The 80 MHz aim for the later layouts is not reached.
    * - L11
      - Code 24 peaks by 1.06 dB at ss_hot_low, because the stage-2 source zero sits 1.5 times lower with fine2 = 0.
      - moderate

@@ -28,36 +28,37 @@ Every figure below comes from `signoff run signoff/gainstep.toml` on this revisi
 | Steps of 0.75 ± 0.3 dB, every corner | at least 31 | 31 | all |
 | Gain span, code 0 to 31 | at least 21 dB | 23.24 dB | ss_hot_low |
 | Smallest and largest step | 0.45 to 1.05 dB | 0.666 and 0.848 dB | ff_cold, ss_hot_low |
-| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.098 dB | ss_hot_low |
+| Largest distance of a step from 0.75 dB | at most 0.15 dB | 0.097 dB | ss_hot_low |
 | Steps that go down | 0 | 0 | all |
 | Steps and reversals over 10 mismatch samples | 31 and 0 | 31 and 0 | tt |
 | Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.21 dB | tt |
 | Code 31 gain, distance from its tt value | at most 1.0 dB | 0.31 dB | ss_hot_low |
 | -3 dB bandwidth, code 31 | at least 60 MHz | 101.9 MHz | ss_hot |
-| Lowest -3 dB bandwidth over all 32 codes | at least 60 MHz | 74.2 MHz (code 7) | ss_hot |
+| Lowest -3 dB bandwidth over all 32 codes | at least 60 MHz | 74.1 MHz (code 7) | ss_hot |
 | Largest peaking above the 5 MHz gain over all 32 codes | at most 0.5 dB | 0.36 dB (code 24) | ss_hot_low |
-| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -56.6 dBc | ss_hot_low |
-| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -55.2 dBc | ss_hot_low, 1.0 V |
-| HD3 as above over codes 0 to 7, 8, 16 and 24, input common mode 1.0, 1.1 and 1.2 V | at most -45 dBc | -55.1 dBc (code 5) | ss_hot_low, 1.0 V |
+| HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -56.7 dBc | ss_hot_low |
+| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -55.4 dBc | ss_hot_low, 1.0 V |
+| HD3 as above over codes 0 to 7, 8, 16 and 24, input common mode 1.0, 1.1 and 1.2 V | at most -45 dBc | -55.3 dBc (code 5) | ss_hot_low, 1.0 V |
 | Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 8.04 nV/rtHz | ss_hot |
 | Supply power at 1.8 V | at most 12 mW | 7.72 mW | tt |
-| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.065 dB | ff_cold |
-| The same over 10 mismatch samples | at most 0.3 dB | 0.099 dB | tt |
-| Input-referred offset with the loop off, sigma of 30 samples (stretch) | at most 2 mV | 1.71 mV | tt |
+| Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.068 dB | ff_cold |
+| The same over 10 mismatch samples | at most 0.3 dB | 0.143 dB | tt |
+| Input-referred offset with the loop off, sigma of 30 samples (stretch) | at most 2 mV | 1.70 mV | tt |
 | Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 4.99 us | ss_cold, -40 C |
 | Replica loop phase margin | at least 60 deg | 86.7 deg | ss_hot |
-| Offset-loop corner, lowest and highest over codes 0, 3, 4 and 31 | 10 to 100 kHz | 19.9 and 53.5 kHz | ss_cold, ff_cold |
-| 1 MHz gain, loop on against loop off, codes 0, 3, 4 and 31 | at most 0.05 dB | 0.036 dB | ff_cold |
-| Corrected output offset, sigma of 30 samples, codes 0 and 31 | at most 1 mV | 0.49 and 0.46 mV | ss_hot |
+| Offset-loop corner, lowest and highest over codes 0, 3, 4 and 31 | 10 to 100 kHz | 19.7 and 53.4 kHz | ss_cold, ff_cold |
+| 1 MHz gain, loop on against loop off, codes 0, 3, 4 and 31 | at most 0.05 dB | 0.038 dB | ss_cold |
+| Corrected output offset, sigma of 30 samples, codes 0 and 31 | at most 1 mV | 0.49 and 0.45 mV | ss_hot |
 | Settled output offset, 5.9 mV at the pins, code 27 | at most 1 mV | 0.63 mV | ss_hot_low |
-| From oc_en rising to within 1 mV, same input | at most 100 us | 37.7 us | ss_cold |
+| From oc_en rising to within 1 mV, same input | at most 100 us | 39.8 us | ss_cold |
 | Stage-1 common mode, loop on against off | at most 5 mV | 0.014 mV | ss_hot_low |
-| Offset-loop phase margin, fine2 = 0 and 1 | at least 60 deg | 90.4 deg | ff_cold |
-| Offset-loop gain at 10 Hz, fine2 = 0 | at least 15 dB | 30.5 dB | ss_hot_low |
-| Recovery within 2 mV after 2 us at ten times full scale, burst and one-polarity pulse | at most 10 us | 0.017 us | ss_hot |
-| Supply current with pd high | at most 42 uA | 0.71 uA | ss_hot |
+| Offset-loop phase margin, fine2 = 0 and 1 | at least 60 deg | 90.2 deg | ss_cold |
+| Offset-loop gain at 10 Hz, fine2 = 0 | at least 15 dB | 30.6 dB | ss_hot_low |
+| Recovery within 2 mV after 2 us at ten times full scale, burst and one-polarity pulse | at most 10 us | 0.016 us | ss_hot |
+| Supply current with pd high | at most 42 uA | 0.15 uA | ss_hot |
 | Wake-up, code-31 gain within 0.1 dB and output common mode within 10 mV | at most 10 us | 4.2 us | ss_cold |
-| Wake-up, output offset within 1 mV, 5.9 mV at the pins | at most 20 us | 10.4 us | ss_hot |
+| Wake-up, output offset within 1 mV, 5.9 mV at the pins | at most 20 us | 10.2 us | ss_hot |
+| The same after 30 ms of power-down, code 27, judged at ss_hot and ss_hot_low | at most 20 us | 3.5 us | ss_hot_low |
 | Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.020 dB | ff_cold |
 | Verilog-A model -3 dB bandwidth against the transistors, worst of 32 codes | at most 20% | 0.22% | ss_hot_low |
 | Gain register testbench failures (Icarus, and the register driving the model in ngspice) | 0 | 0 | |
@@ -115,7 +116,7 @@ In production test the tester sets test_en, measures the output offset with the 
 
 The offset loop senses out_p and out_n through series resistors into a PMOS integrator on 13.5 pF of MIM capacitance and injects its correction at the stage-1 outputs through a degenerated NMOS pair, whose DC current matched PMOS sources give back at those nodes. Its corner therefore depends on fine2 only (about 1.4 times higher with fine2 high), not on the ladder tap or fine1. A window detector on the stage-2 outputs freezes the integrator while the output difference is beyond 0.32 to 0.6 V, so that an overload, such as transmit feedthrough of one polarity, leaves the correction where it was. Because stage 2's own offset is cancelled through the stage-2 gain, the output offset steps by a fraction of a millivolt at each fine2 rise of a gain ramp and the loop then takes it up (doc/tgc.md).
 
-With pd high the bias core, the replica amplifier, every tail, bleed and sink, the bias divider and the test dividers carry no current, the loop's capacitors hold its correction, and both outputs are pulled to vdd. When pd falls the core restarts through its start-up branch.
+With pd high the bias core, the replica amplifier, every tail, bleed and sink, the bias divider and the test dividers carry no current, and both outputs are pulled to vdd. Transmission gates part the integrator pair from the loop's capacitors, which hold the correction through a power-down of up to 70 ms at 125 C with the output offset back within 1 mV 20 us after the wake. When pd falls the core restarts through its start-up branch. The PMOS switches and control gates that leaked most at the fast hot corner crossings have longer channels, which keeps the power-down current there under a microampere (doc/crossings.md).
 
 ## Getting started
 
@@ -174,4 +175,4 @@ The planted faults are patches that signoff applies to a copy of the project:
 | stage1_switch_gates | The gates of the fine1_0 and fine1_1 switches are exchanged in the layout script | LVS of the drawn stage 1 |
 | fine_controls_swapped | fine2 and fine1_2 are exchanged at the top level, every block intact | model_gain row, since the block gains no longer add up to the chain's |
 | fine1_order | The fine1 thermometer is written in reverse bit order in the register | logic_bench row |
-| loop_inject_gate | The offset loop's run gate takes pd twice and leaves out test_inject, so the loop cancels the tester's injection | testmode row |
+| loop_inject_gate | The offset loop's run gate takes pd twice and leaves out test_inject, so the loop keeps integrating against the reset switches while the tester injects | testmode row, at ss_cold, where the reset switches are weakest |

@@ -96,15 +96,15 @@ The loop senses out_p and out_n through 6 kOhm series resistors into a PMOS inte
 
 | Figure | Min | Typ | Max | Unit |
 |---|---|---|---|---|
-| High-pass corner, fine2 = 0 (codes 0 and 3) | 19.9 | 28.8 | 37.5 | kHz |
-| High-pass corner, fine2 = 1 (codes 4 and 31) | 28.2 | 41.0 | 53.5 | kHz |
-| 1 MHz gain, loop on minus loop off | | 0.027 | 0.036 | dB |
-| Settled output offset, 5.9 mV at the pins, code 27 | | 0.44 | 0.63 | mV |
-| Corrected output offset, sigma of 30 samples at ss_hot, code 0 / 31 | | | 0.49 / 0.46 | mV |
-| From oc_en rising to within 1 mV, same input | | 20.8 | 37.7 | us |
-| Loop gain at 10 Hz, fine2 = 0 | 30.5 | 34.7 | | dB |
-| Phase margin | 90.4 | 90.6 | | deg |
-| Recovery within 2 mV after 2 us at ten times full scale | | 0.012 | 0.017 | us |
+| High-pass corner, fine2 = 0 (codes 0 and 3) | 19.7 | 28.8 | 37.7 | kHz |
+| High-pass corner, fine2 = 1 (codes 4 and 31) | 27.9 | 41.0 | 53.4 | kHz |
+| 1 MHz gain, loop on minus loop off | | 0.030 | 0.038 | dB |
+| Settled output offset, 5.9 mV at the pins, code 27 | | 0.43 | 0.63 | mV |
+| Corrected output offset, sigma of 30 samples at ss_hot, code 0 / 31 | | | 0.49 / 0.45 | mV |
+| From oc_en rising to within 1 mV, same input | | 20.9 | 39.8 | us |
+| Loop gain at 10 Hz, fine2 = 0 | 30.6 | 34.8 | | dB |
+| Phase margin | 90.2 | 90.5 | | deg |
+| Recovery within 2 mV after 2 us at ten times full scale | | 0.013 | 0.016 | us |
 | Added supply power at 1.8 V | | 0.12 | | mW |
 
 The figures come from the sign-off run named under Results, over the five corners and in normal mode (schematic of the loop, stage 1 extracted). The curve below is the response with the loop on, at code 31 (solid) and code 3 (dashed), at every corner.
@@ -115,7 +115,7 @@ In band the loop changes the gain very little: the 1 MHz gain with the loop on d
 
 A large correction lowers the corner, because the auxiliary pair is then steered further from balance. With the 5.9 mV range input the corner at fine2 = 0 falls to about 11 kHz at ss_cold (hand-run AC deck, schematic). The settling figure above includes this.
 
-A window detector on the stage-2 outputs freezes the integrator while the output difference exceeds 0.32 V (ss_cold) to 0.60 V (ss_hot_low), above the full-scale 0.25 V peak and below the output's clipping level. Transmit feedthrough of one polarity therefore leaves the correction where it was, and the output offset is back within 2 mV a few tens of nanoseconds after the overload ends.
+A window detector on the stage-2 outputs freezes the integrator while the output difference exceeds 0.32 V (ss_cold) to 0.60 V (ss_hot_low), above the full-scale 0.25 V peak and below the output's clipping level. Transmit feedthrough of one polarity therefore leaves the correction where it was, and the output offset is back within 2 mV a few tens of nanoseconds after the overload ends. At ss_cold a signal 28% above full scale reaches the threshold. The loop then holds its correction for as long as the signal stays there, which does no harm.
 
 In a gain ramp the loop first cancels stage 2's own offset through the stage-2 gain. Each fine2 rise (codes 3 to 4, 11 to 12, 19 to 20 and 27 to 28) multiplies what reaches stage 2 by about 1.42, so the output offset steps and the loop then takes the step up with its corner. doc/tgc.md gives these steps for one mismatch sample, 0.4 mV in the model and 0.16 mV on the transistors.
 
@@ -126,11 +126,23 @@ In a gain ramp the loop first cancels stage 2's own offset through the stage-2 g
 | oc_en rises | The loop finds the correction within the settling figure above |
 | oc_en falls, or test_inject rises | The correction is cleared within 2 us (1.9 us at ss_cold, hand-run transient on the schematic) |
 | pd rises | Every current stops and the correction is held |
-| pd falls | The core restarts through its start-up branch, the gain and output common mode are back within 4.2 us, the output offset within 10.4 us (signoff run, ss_hot) |
+| pd falls | The core restarts through its start-up branch, the gain and output common mode are back within 4.2 us, the output offset within 10.2 us after a short power-down and 3.5 us after 30 ms of it (signoff run, ss_hot and ss_hot_low) |
 
 ### Power-down
 
-With pd high the supply current is leakage only, 0.08 uA at tt and 0.71 uA at 125 C, against a limit of 42 uA. Both outputs are pulled to vdd by small PMOS switches and stay within a millivolt of each other, and no junction of the macro is forward biased. loop_ref, nbias and the tail lines rest at vss and the bleed gates at vdd. The loop's capacitors hold the correction, so after the wake-up the output offset returns to its value before power-down without a new acquisition. The wake-up figures were taken with 5.9 mV at the pins, so that the loop holds nearly its full range through power-down.
+With pd high the supply current is leakage only: 0.05 uA at tt and 0.15 uA at 125 C over the five corners, and PD_WORST_DS at the corner crossings (doc/crossings.md), against a limit of 42 uA. Each figure is the mean over the last microsecond of power-down. At 5 ns steps a simulated supply current can alternate by microamperes from one point to the next around that mean (about 2.8 uA at ss_cold in the design review's run), the trapezoidal ringing of the clamped nodes, so read a simulated trace as its mean. Both outputs are pulled to vdd by small PMOS switches and stay within a millivolt of each other. Power-down operating points at every corner found no junction forward biased, on the circuit before the hold repair described next. loop_ref, nbias and the tail lines rest at vss, and pbias and the bleed gates at vdd.
+
+The integrating capacitors hold the loop's correction. While pd is high, transmission gates part the integrator pair from them and pull the pair's drains to vss, so that only the junctions and off currents of small switches reach the held nodes. At 125 C the held difference droops by about 1% in 30 ms, and its common mode falls from 0.9 V to about 0.6 V. After the wake-up the loop resumes from the held correction. The table gives the time from pd falling until the output offset stays within 1 mV of its value before power-down, with 5.9 mV at the pins, so that the loop holds nearly its full range.
+
+| Power-down | Code | ss_hot | ss_hot_low | Source |
+|---|---|---|---|---|
+| 5 us | 31 | 10.2 us | 8.8 us | powerdown bench, signoff run |
+| 30 ms | 27 | 2.4 us | 3.5 us | pd_hold bench, signoff run |
+| 50 ms | 27 | 9.9 us | 10.0 us | pd_hold deck, hand run |
+| 70 ms | 27 | 16.5 us | 13.0 us | pd_hold deck, hand run |
+| 100 ms | 27 | 21.6 us | 13.4 us | pd_hold deck, hand run |
+
+The correction is therefore held for 70 ms of power-down at 125 C within the 20 us of the wake-up row, and for longer at lower temperature, where the leakage is smaller. Beyond that the falling common mode slows the wake-up, and after about 300 ms the held difference is gone, so the loop acquires the correction again as after oc_en rises. The restart itself costs the held correction part of its value: the integrator resumes about 0.5 us after pd falls, while the stage outputs are still settling, and can lose up to a fifth of the held difference before it takes it back. The gain and the output common mode are back within 4.2 us at every corner.
 
 ## Results
 
@@ -341,7 +353,9 @@ Stage 1 with its degeneration switch array is drawn and extracted, 156 by 203 um
 
 - The lowest -3 dB frequency over the codes is 74 MHz (code 7, ss_hot), with the ladder, stage 2 and the buffer still as schematics with estimated wire loads. Their layouts will lower it.
 - The test-mode error reaches 0.203 dB at ff, 125 C, 1.98 V with a 1.0 V input common mode, because the test common mode of 18/28 of vdd is 1.27 V there. This is recorded in doc/crossings.md, from a run with the offset loop in the circuit.
-- The open offset reaches 2.03 mV sigma at ff, 125 C and 1.98 V (doc/crossings.md, 30 samples), above the stretch aim of 2 mV, and 1.71 mV at tt.
+- The open offset reaches OFFSET_CROSS_DS at ff, 125 C and 1.98 V with high resistors (doc/crossings.md, 30 samples), and 1.70 mV at tt. With 100 samples it is 1.48 mV at tt and 1.69 mV at that crossing (signoff sim). The loop's own devices add about 0.06 mV to it.
 - The offset aim of 1 mV for the open amplifier is not reached. The stretch row of 2 mV is met, and with the loop on the output offset is about 0.5 mV sigma at every code.
-- The window detector's threshold follows the bias current times a resistance, like the amplifier's own clipping level, and runs from 0.32 V at ss_cold to 0.60 V at ss_hot_low. Signals near full scale at ss_cold come within 0.07 V of it.
+- The window detector's threshold follows the bias current times a resistance, like the amplifier's own clipping level, and runs from 0.32 V at ss_cold to 0.60 V at ss_hot_low. Signals near full scale at ss_cold come within 0.07 V of it, and a signal 28% above full scale there freezes the loop, which then holds its correction.
 - The loop corner falls with a large correction, to about 11 kHz at ss_cold with the full range in use.
+- The loop's correction is held for 70 ms of power-down at 125 C (ss, 1.62 V) within the 20 us wake-up limit. After 100 ms the output offset takes 21.6 us to return within 1 mV at ss_hot.
+- The wake-up can cost the held correction up to a fifth of its value, which the loop then takes back within the times of the power-down table.

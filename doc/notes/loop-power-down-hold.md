@@ -25,17 +25,16 @@ The spread of the figures above comes from the wake-up, not from the hold. A pro
 
 ## Hold time
 
-Hand runs of the pd_hold deck with the power-down length changed, on the kept circuit:
+Hand runs of the pd_hold deck with the power-down length changed, on the kept circuit (the 30 ms line is the signoff run):
 
 | Power-down | Figure at ss_hot | At ss_hot_low | Held difference at the wake (ss_hot) | Held common mode (ss_hot) |
 |---|---|---|---|---|
-| 30 ms | 2.4 us | 3.2 us | 106.4 mV | 0.61 V |
-| 50 ms | 10.0 us | 10.1 us | 105.5 mV | 0.50 V |
-| 70 ms | 16.6 us | 13.1 us | 104.5 mV | 0.40 V |
-| 100 ms | 21.5 us | 13.4 us | 102.5 mV | 0.26 V |
-| 300 ms | 17.1 us | | 8.0 mV | 0.11 V |
+| 30 ms | 2.4 us | 3.5 us | 106.4 mV | 0.61 V |
+| 50 ms | 9.9 us | 10.0 us | 105.5 mV | 0.50 V |
+| 70 ms | 16.5 us | 13.0 us | 104.5 mV | 0.40 V |
+| 100 ms | 21.6 us | 13.4 us | 102.5 mV | 0.26 V |
 
-At 125 C the correction is held for 70 ms of power-down within the 20 us limit. Beyond that the falling common mode slows the wake-up first, and after about 300 ms the difference itself is gone and the loop acquires the correction again from zero. At the fast hot crossings the common mode falls faster: 17.1 us at ff, 125 C, 1.62 V, high resistors and 7.0 us at ff, 125 C, 1.98 V, low resistors after 30 ms (signoff sim at a scratch configuration with those corners).
+At 125 C the correction is held for 70 ms of power-down within the 20 us limit. Beyond that the falling common mode slows the wake-up first. A run of 300 ms at ss_hot on the first cut of this repair (the same switches, before the bias and test-mode leakage repairs) left 8.0 mV of the difference at the wake, and the loop took 17.1 us to acquire the correction again from there. At the fast hot crossings the common mode falls faster: 17.1 us at ff, 125 C, 1.62 V, high resistors and 7.0 us at ff, 125 C, 1.98 V, low resistors after 30 ms on that first cut (signoff sim at a scratch configuration with those corners). doc/crossings.md gives the figures of the kept circuit.
 
 ## Other repairs in the same cell
 
