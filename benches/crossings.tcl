@@ -46,7 +46,7 @@ namespace eval ::crossings {
         hd3_codes {rows hd3_codes project 1 deck benches/hd3_codes.sp post {tclsh benches/post/hd3_codes.tcl}}
         bw_codes {rows {bw_codes peaking_codes} project 1 deck benches/bw_codes.sp}
         powerdown {rows {pd_current wake wake_offset} project 1 deck benches/powerdown.sp
-                   post {tclsh benches/post/powerdown.tcl}}
+                   post {tclsh benches/post/powerdown.tcl} as_printed pd_current}
         pd_hold  {rows pd_hold project 1 deck benches/pd_hold.sp post {tclsh benches/post/pd_hold.tcl}}
     }
 
@@ -125,8 +125,8 @@ proc ::crossings::write_config {path crossing names} {
     foreach bench $names {
         lappend lines "" "\[\[bench\]\]" "name = [toml_string $bench]"
         dict for {key value} [dict get $benches $bench] {
-            if {$key eq "cell"} {
-                lappend lines "cell = \[[join [lmap one $value {toml_string $one}] {, }]\]"
+            if {$key in {cell as_printed}} {
+                lappend lines "$key = \[[join [lmap one $value {toml_string $one}] {, }]\]"
             } elseif {$key ni {rows project}} {
                 lappend lines "$key = [toml_string $value]"
             }

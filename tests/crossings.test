@@ -76,6 +76,16 @@ test crossings-config-own-corners "a project row judged at its own corners loses
     removeDirectory crossings_own_corners
 } -result {1 0 0}
 
+test crossings-config-as-printed "a bench whose figure is taken as printed says so at a crossing" -setup {
+    set folder [makeDirectory crossings_as_printed]
+} -body {
+    set path [file join $folder one.toml]
+    ::crossings::write_config $path $crossing {powerdown}
+    regexp {\[\[bench\]\]\nname = "powerdown"\n[^\[]*as_printed = \["pd_current"\]\n} [read_text $path]
+} -cleanup {
+    removeDirectory crossings_as_printed
+} -result 1
+
 test crossings-project-missing "a project row that the configuration lacks fails" -setup {
     set folder [makeDirectory crossings_project_missing]
     set path [file join $folder project.toml]
