@@ -268,10 +268,10 @@ The circuit with the offset loop and power-down was read again, and runs outside
      - A PMOS of 1/0.5 um clamps pbias to vdd while pd is high (1.61999 V at ss_hot in a probe run).
      - pd_current, 0.15 uA worst over the five corners, against 0.71 uA before the power-down repairs.
    * - L9
-     - pd_current at ff, 125 C, 1.98 V with low resistors was 23.7 uA against 42 uA: 15.4 uA in the test mode, 5.8 uA in the bias and 1.6 uA in the offset loop, nearly all of it in off PMOS of L = 0.15 um.
+     - pd_current at ff, 125 C, 1.98 V with low resistors was 23.8 uA against 42 uA: 15.4 uA in the test mode, 5.8 uA in the bias and 1.3 uA in the offset loop (operating points with each block on its own supply source), nearly all of it in off PMOS of L = 0.15 um.
      - moderate
      - The test mode's rail switches are 240/0.25 um and its control-gate and output PMOS have L = 0.25 um, the bias divider's cut switch is 200/0.25 um and its pd inverter PMOS 2/0.25 um, and every control gate of the loop has L = 0.25 um (notes on the test-mode rail switches, the bias divider switch and the correction lost in a long power-down).
-     - powerdown in `make crossings`: PD_WORST_TEXT. The powerdown bench gives 0.90 uA at ff, 125 C, 1.98 V, low resistors in signoff sim.
+     - powerdown in `make crossings`: 0.90 uA at most (ff, 125 C, 1.98 V, high and low resistors) and 0.54 uA at ff, 125 C, 1.62 V, against the 4.2 uA aim. The powerdown bench gives 0.90 uA at ff, 125 C, 1.98 V, low resistors in signoff sim.
    * - L10
      - The middle taps drive the stage-1 gates from about Ru, so code 15 gives 60.1 MHz at ss_cold against 100.9 MHz at code 31.
      - serious

@@ -66,7 +66,7 @@ Every figure below comes from `signoff run signoff/gainstep.toml` on this revisi
 | Routing, DRC and antenna violations of the routed register | 0 | 0 | |
 | Worst setup and hold slack of the register, 80 MHz, slow and fast libraries, 5% derate | at least 0 ns | 5.208 and 0.157 ns | slow, fast |
 
-The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision, also runs the project's rows hd3_codes, bw_codes and peaking_codes. It met 167 of 168 rows: HD3 over the codes is -53.5 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.2 MHz (ff, 125 C, 1.62 V, high resistors) and the largest peaking 0.36 dB. The stretch row of the open offset, which gates nothing, is missed at ff, 125 C and 1.98 V with 2.03 mV sigma, since the shorter stage-2 tails of this revision raised it by about 0.25 mV at the hot crossings. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
+The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 and 1.98 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision, also runs the project's rows hd3_codes, bw_codes, peaking_codes, the power-down rows and pd_hold. HD3 over the codes is -53.5 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.1 MHz (ff, 125 C, 1.62 V, high resistors), the power-down current 0.90 uA at most (ff, 125 C, 1.98 V) and pd_hold 17.1 us at most (ff, 125 C, 1.62 V, high resistors). Three rows are missed, none of them a gate. The stretch row of the open offset gives 2.02 and 2.09 mV sigma over its 30 samples at ff, 125 C, 1.98 V with high and low resistors, and 100 samples give 1.69 mV at the first. The supply power of 12.5 mW at ff, 125 C, 1.98 V with low resistors is judged there against the 12 mW that the specification states at 1.8 V, and the same corner at 1.8 V gives 11.1 mW. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
 
 doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
@@ -138,7 +138,7 @@ Other targets:
 | `make layout` | Draws stage 1 into build/layout/stage1.gds |
 | `make extracted` | Extracts stage 1 with `signoff extract` and merges its fingers into build/extracted/stage1_merged.spice, the netlist that the chain benches simulate |
 | `make picture` | Redraws doc/stage1_layout.png from the layout |
-| `make crossings` | Runs the benches of the locked rows, and those of the project's rows hd3_codes, bw_codes and peaking_codes, at the corner crossings with the loop on and writes doc/crossings.md, outside CI |
+| `make crossings` | Runs the benches of the locked rows, and those of the project's rows hd3_codes, bw_codes, peaking_codes, pd_current, wake, wake_offset and pd_hold, at the corner crossings with the loop on and writes doc/crossings.md, outside CI |
 | `make model` | Compiles the Verilog-A model to build/models/gainstep.osdi |
 | `make flow` | Takes the gain register through the OpenROAD flow to a routed GDS in build/flow and prints its violations and slacks |
 | `make tgc` | Extracts the model parameters at tt, runs one receive line of time-gain compensation on the model with the offset loop on, reports the output offset at each fine2 rise, and writes doc/tgc.md and doc/tgc.png, outside CI |

@@ -18,8 +18,10 @@ Each bench is run once at the crossings of the specification's ranges that the s
 | loop | stability | vcm=1.1 |
 | hd3_codes | hd3_codes | vcm=1.0, vcm=1.1, vcm=1.2 |
 | bw_codes | bw_codes, peaking_codes | vcm=1.1 |
+| powerdown | pd_current, wake, wake_offset | vcm=1.1 |
+| pd_hold | pd_hold | vcm=1.1 |
 
-`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. Of the project's own rows (signoff/gainstep.toml) only those of hd3_codes and bw_codes are run here, copied from that configuration with their limits.
+`signoff sim --corner` and `--at` replace the corners and points of a row, so function_typical and power, which are stated at tt alone, are judged at every crossing too, and startup runs at the crossing's own temperature (T) in place of its row's two. spread31 is a command bench whose deck sets its own common mode, so it runs at the nominal one alone. offset keeps its 30 mismatch samples. Of the project's own rows (signoff/gainstep.toml) only those of hd3_codes, bw_codes, powerdown and pd_hold are run here, copied from that configuration with their limits. pd_hold, which that configuration judges at ss_hot and ss_hot_low alone, is judged at every crossing too.
 
 ## Crossings
 
@@ -31,29 +33,33 @@ Each bench is run once at the crossings of the specification's ranges that the s
 | ff_hot_1v62_low | ff | 1.62 | 125 | low |
 | ff_cold_1v98_high | ff | 1.98 | -40 | high |
 | ff_hot_1v98_high | ff | 1.98 | 125 | high |
+| ff_hot_1v98_low | ff | 1.98 | 125 | low |
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Revision | 8ea4986 |
-| Runs | 24 of signoff sim, -j 6, one ngspice thread each |
+| Revision | 4ac95fa |
+| Runs | 28 of signoff sim, -j 8, one ngspice thread each |
 | Unread runs | 0 |
-| Netlists of 24 runs | Schematic of bias, ladder, stage2, buffer, offset_loop and 1 more |
+| Netlists of 28 runs | Schematic of bias, ladder, stage2, buffer, offset_loop and 1 more |
 | Sources during the run | unchanged |
-| Time at ss_cold_1v62_low | 8 min 8 s |
-| Time at ss_hot_1v62_low | 7 min 47 s |
+| Time at ss_cold_1v62_low | 9 min 20 s |
+| Time at ss_hot_1v62_low | 9 min 11 s |
 | Time at ff_hot_1v62_high | 9 min 55 s |
-| Time at ff_hot_1v62_low | 10 min 37 s |
-| Time at ff_cold_1v98_high | 8 min 43 s |
-| Time at ff_hot_1v98_high | 8 min 43 s |
-| Rows | 167 met, 1 missed, 0 with no value |
+| Time at ff_hot_1v62_low | 9 min 31 s |
+| Time at ff_cold_1v98_high | 10 min 8 s |
+| Time at ff_hot_1v98_high | 8 min 59 s |
+| Time at ff_hot_1v98_low | 9 min 7 s |
+| Rows | 221 met, 3 missed, 0 with no value |
 
 ## Missed and without a value
 
 | Crossing | At | Bench | Row | Value | Unit | Limit | Status | Note |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 2.029497744252978 | mV | at most 2 | missed |  |
+| ff_hot_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 2.0178831901440337 | mV | at most 2 | missed |  |
+| ff_hot_1v98_low | vcm=1.1 | power | power | 12.5067 | mW | at most 12 | missed |  |
+| ff_hot_1v98_low | vcm=1.1, sigma of 30 samples | offset | offset | 2.0901729867602694 | mV | at most 2 | missed |  |
 
 ## Every row
 
@@ -61,169 +67,225 @@ Each bench is run once at the crossings of the specification's ranges that the s
 |---|---|---|---|---|---|---|---|---|
 | ss_cold_1v62_low | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ss_cold_1v62_low | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | chain | span | 23.3024 | dB | at least 21 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | chain | step_min | 0.7248 | dB | at least 0.45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | chain | step_max | 0.7922 | dB | at most 1.05 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | chain | span | 23.3049 | dB | at least 21 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | chain | step_min | 0.7247 | dB | at least 0.45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | chain | step_max | 0.7953 | dB | at most 1.05 | met |  |
 | ss_cold_1v62_low | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | ac31 | bandwidth | 149.021 | MHz | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | ac31 | bandwidth | 154.347 | MHz | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | ac31 | bandwidth | 156.474 | MHz | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | hd3 | hd3 | -60.82 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | hd3 | hd3 | -61.26 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | hd3 | hd3 | -61.13 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.102 | dB | at most 1 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | noise31 | noise | 5.29865 | nV/rtHz | at most 9 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | noise31 | noise | 5.16875 | nV/rtHz | at most 9 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | noise31 | noise | 5.13148 | nV/rtHz | at most 9 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | power | power | 6.83675 | mW | at most 12 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | testmode | testmode | 0.0784 | dB | at most 0.3 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | testmode | testmode | 0.0433 | dB | at most 0.3 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | testmode | testmode | 0.0271 | dB | at most 0.3 | met |  |
-| ss_cold_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.500778453968079 | mV | at most 2 | met |  |
-| ss_cold_1v62_low | temp=-40.0 | startup | startup | 3.853 | us | at most 10 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | ac31 | bandwidth | 148.864 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | ac31 | bandwidth | 154.186 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | ac31 | bandwidth | 156.308 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | hd3 | hd3 | -65.14 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | hd3 | hd3 | -65.55 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | hd3 | hd3 | -65.22 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.094 | dB | at most 1 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | noise31 | noise | 5.29932 | nV/rtHz | at most 9 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | noise31 | noise | 5.16945 | nV/rtHz | at most 9 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | noise31 | noise | 5.13217 | nV/rtHz | at most 9 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | power | power | 6.83687 | mW | at most 12 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | testmode | testmode | 0.0984 | dB | at most 0.3 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | testmode | testmode | 0.0632 | dB | at most 0.3 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | testmode | testmode | 0.0471 | dB | at most 0.3 | met |  |
+| ss_cold_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.4911141389919567 | mV | at most 2 | met |  |
+| ss_cold_1v62_low | temp=-40.0 | startup | startup | 3.849 | us | at most 10 | met |  |
 | ss_cold_1v62_low | vcm=1.1 | loop | stability | 88.09 | deg | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -60.61 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -59.44 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -58.65 | dBc | at most -45 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | bw_codes | bw_codes | 103.868 | MHz | at least 60 | met |  |
-| ss_cold_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.230152 | dB | at most 0.5 | met |  |
+| ss_cold_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -63.49 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -60.01 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -58.73 | dBc | at most -45 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | bw_codes | bw_codes | 103.779 | MHz | at least 60 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.225888 | dB | at most 0.5 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | powerdown | pd_current | 0.04075 | uA | at most 42 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | powerdown | wake | 3.0 | us | at most 10 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | powerdown | wake_offset | 0.8 | us | at most 20 | met |  |
+| ss_cold_1v62_low | vcm=1.1 | pd_hold | pd_hold | 1.151 | us | at most 20 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | chain | span | 23.2382 | dB | at least 21 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | chain | span | 23.2392 | dB | at least 21 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | chain | step_min | 0.7183 | dB | at least 0.45 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8483 | dB | at most 1.05 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8472 | dB | at most 1.05 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 164.223 | MHz | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 151.4 | MHz | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 150.467 | MHz | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | hd3 | hd3 | -55.24 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -56.56 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -56.48 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 164.179 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 151.359 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 150.425 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | hd3 | hd3 | -55.38 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -56.7 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -56.61 | dBc | at most -45 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.307 | dB | at most 1 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.0648 | nV/rtHz | at most 9 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.13458 | nV/rtHz | at most 9 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.16084 | nV/rtHz | at most 9 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | power | power | 9.93163 | mW | at most 12 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.1646 | dB | at most 0.3 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0182 | dB | at most 0.3 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.052 | dB | at most 0.3 | met |  |
-| ss_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.9699075140700453 | mV | at most 2 | met |  |
-| ss_hot_1v62_low | temp=125.0 | startup | startup | 2.789 | us | at most 10 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.06538 | nV/rtHz | at most 9 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.13517 | nV/rtHz | at most 9 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.16143 | nV/rtHz | at most 9 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | power | power | 9.93118 | mW | at most 12 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.166 | dB | at most 0.3 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0196 | dB | at most 0.3 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.0518 | dB | at most 0.3 | met |  |
+| ss_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.9574882030446656 | mV | at most 2 | met |  |
+| ss_hot_1v62_low | temp=125.0 | startup | startup | 2.787 | us | at most 10 | met |  |
 | ss_hot_1v62_low | vcm=1.1 | loop | stability | 87.02 | deg | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -55.13 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -56.49 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -55.6 | dBc | at most -45 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | bw_codes | bw_codes | 104.552 | MHz | at least 60 | met |  |
-| ss_hot_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.359977 | dB | at most 0.5 | met |  |
+| ss_hot_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -55.26 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -56.63 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -55.62 | dBc | at most -45 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | bw_codes | bw_codes | 104.501 | MHz | at least 60 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.35558 | dB | at most 0.5 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | powerdown | pd_current | 0.1488 | uA | at most 42 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | powerdown | wake | 2.0 | us | at most 10 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | powerdown | wake_offset | 8.8 | us | at most 20 | met |  |
+| ss_hot_1v62_low | vcm=1.1 | pd_hold | pd_hold | 3.461 | us | at most 20 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | chain | span | 23.3253 | dB | at least 21 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | chain | span | 23.3257 | dB | at least 21 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | chain | step_min | 0.7324 | dB | at least 0.45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | chain | step_max | 0.7704 | dB | at most 1.05 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | chain | step_max | 0.7708 | dB | at most 1.05 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | ac31 | bandwidth | 93.3263 | MHz | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | ac31 | bandwidth | 92.3659 | MHz | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | ac31 | bandwidth | 92.4411 | MHz | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | hd3 | hd3 | -57.59 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | hd3 | hd3 | -57.63 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | hd3 | hd3 | -56.84 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | spread31 | gain31_spread | 0.258 | dB | at most 1 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | noise31 | noise | 8.0769 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | noise31 | noise | 8.10052 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | noise31 | noise | 8.1274 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | power | power | 7.10701 | mW | at most 12 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | testmode | testmode | 0.1598 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | testmode | testmode | 0.114 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | testmode | testmode | 0.0718 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.9015867653094027 | mV | at most 2 | met |  |
-| ff_hot_1v62_high | temp=125.0 | startup | startup | 3.343 | us | at most 10 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | ac31 | bandwidth | 93.3256 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | ac31 | bandwidth | 92.3597 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | ac31 | bandwidth | 92.4342 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | hd3 | hd3 | -57.67 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | hd3 | hd3 | -57.71 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | hd3 | hd3 | -56.92 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | spread31 | gain31_spread | 0.26 | dB | at most 1 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | noise31 | noise | 8.07706 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | noise31 | noise | 8.10073 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | noise31 | noise | 8.12759 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | power | power | 7.09451 | mW | at most 12 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | testmode | testmode | 0.0708 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | testmode | testmode | 0.0249 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | testmode | testmode | 0.0467 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.8898062955938324 | mV | at most 2 | met |  |
+| ff_hot_1v62_high | temp=125.0 | startup | startup | 3.339 | us | at most 10 | met |  |
 | ff_hot_1v62_high | vcm=1.1 | loop | stability | 86.73 | deg | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.0 | hd3_codes | hd3_codes | -55.47 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | hd3_codes | hd3_codes | -55.83 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.2 | hd3_codes | hd3_codes | -55.18 | dBc | at most -45 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | bw_codes | bw_codes | 69.153 | MHz | at least 60 | met |  |
-| ff_hot_1v62_high | vcm=1.1 | bw_codes | peaking_codes | 0.028313 | dB | at most 0.5 | met |  |
+| ff_hot_1v62_high | vcm=1.0 | hd3_codes | hd3_codes | -55.49 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | hd3_codes | hd3_codes | -55.86 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.2 | hd3_codes | hd3_codes | -55.21 | dBc | at most -45 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | bw_codes | bw_codes | 69.1373 | MHz | at least 60 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | bw_codes | peaking_codes | 0.028906 | dB | at most 0.5 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | powerdown | pd_current | 0.5417 | uA | at most 42 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | powerdown | wake | 2.6 | us | at most 10 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | powerdown | wake_offset | 8.4 | us | at most 20 | met |  |
+| ff_hot_1v62_high | vcm=1.1 | pd_hold | pd_hold | 17.1 | us | at most 20 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | chain | span | 23.2687 | dB | at least 21 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | chain | span | 23.2693 | dB | at least 21 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | chain | step_min | 0.7202 | dB | at least 0.45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8172 | dB | at most 1.05 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | chain | step_max | 0.8165 | dB | at most 1.05 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 138.599 | MHz | at least 60 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 134.419 | MHz | at least 60 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 134.326 | MHz | at least 60 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | hd3 | hd3 | -54.67 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -55.02 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -54.54 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.393 | dB | at most 1 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.15277 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.18842 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.21435 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | power | power | 9.67678 | mW | at most 12 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.1704 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0941 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.0459 | dB | at most 0.3 | met |  |
-| ff_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.9655197387542471 | mV | at most 2 | met |  |
-| ff_hot_1v62_low | temp=125.0 | startup | startup | 2.724 | us | at most 10 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | ac31 | bandwidth | 138.605 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | ac31 | bandwidth | 134.402 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | ac31 | bandwidth | 134.306 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | hd3 | hd3 | -54.75 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | hd3 | hd3 | -55.11 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | hd3 | hd3 | -54.62 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | spread31 | gain31_spread | 0.394 | dB | at most 1 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | noise31 | noise | 7.15289 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | noise31 | noise | 7.18865 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | noise31 | noise | 7.21457 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | power | power | 9.66394 | mW | at most 12 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | testmode | testmode | 0.1047 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | testmode | testmode | 0.0283 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_low | vcm=1.2 | testmode | testmode | 0.0456 | dB | at most 0.3 | met |  |
+| ff_hot_1v62_low | vcm=1.1, sigma of 30 samples | offset | offset | 1.9530907211443203 | mV | at most 2 | met |  |
+| ff_hot_1v62_low | temp=125.0 | startup | startup | 2.721 | us | at most 10 | met |  |
 | ff_hot_1v62_low | vcm=1.1 | loop | stability | 87.01 | deg | at least 60 | met |  |
-| ff_hot_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -53.51 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -54.74 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.0 | hd3_codes | hd3_codes | -53.5 | dBc | at most -45 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | hd3_codes | hd3_codes | -54.73 | dBc | at most -45 | met |  |
 | ff_hot_1v62_low | vcm=1.2 | hd3_codes | hd3_codes | -54.47 | dBc | at most -45 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | bw_codes | bw_codes | 95.9547 | MHz | at least 60 | met |  |
-| ff_hot_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.013652 | dB | at most 0.5 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | bw_codes | bw_codes | 95.9149 | MHz | at least 60 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | bw_codes | peaking_codes | 0.014158 | dB | at most 0.5 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | powerdown | pd_current | 0.5405 | uA | at most 42 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | powerdown | wake | 2.0 | us | at most 10 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | powerdown | wake_offset | 8.0 | us | at most 20 | met |  |
+| ff_hot_1v62_low | vcm=1.1 | pd_hold | pd_hold | 13.281 | us | at most 20 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | chain | span | 23.4382 | dB | at least 21 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | chain | step_min | 0.6496 | dB | at least 0.45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | chain | span | 23.4385 | dB | at least 21 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | chain | step_min | 0.6493 | dB | at least 0.45 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | step_max | 0.7825 | dB | at most 1.05 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | ac31 | bandwidth | 98.9052 | MHz | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | ac31 | bandwidth | 98.088 | MHz | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | ac31 | bandwidth | 98.2346 | MHz | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | hd3 | hd3 | -62.01 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | hd3 | hd3 | -62.28 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | hd3 | hd3 | -62.32 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.151 | dB | at most 1 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | noise31 | noise | 5.46228 | nV/rtHz | at most 9 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | noise31 | noise | 5.4656 | nV/rtHz | at most 9 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | noise31 | noise | 5.4545 | nV/rtHz | at most 9 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | power | power | 6.41355 | mW | at most 12 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | testmode | testmode | 0.0581 | dB | at most 0.3 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | testmode | testmode | 0.0479 | dB | at most 0.3 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | testmode | testmode | 0.0434 | dB | at most 0.3 | met |  |
-| ff_cold_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.568955910010872 | mV | at most 2 | met |  |
-| ff_cold_1v98_high | temp=-40.0 | startup | startup | 4.789 | us | at most 10 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | ac31 | bandwidth | 98.9118 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | ac31 | bandwidth | 98.0938 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | ac31 | bandwidth | 98.2405 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | hd3 | hd3 | -62.25 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | hd3 | hd3 | -62.53 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | hd3 | hd3 | -62.57 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.15 | dB | at most 1 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | noise31 | noise | 5.46297 | nV/rtHz | at most 9 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | noise31 | noise | 5.4663 | nV/rtHz | at most 9 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | noise31 | noise | 5.4552 | nV/rtHz | at most 9 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | power | power | 6.4136 | mW | at most 12 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | testmode | testmode | 0.06 | dB | at most 0.3 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | testmode | testmode | 0.0498 | dB | at most 0.3 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | testmode | testmode | 0.0454 | dB | at most 0.3 | met |  |
+| ff_cold_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 1.5594250729945824 | mV | at most 2 | met |  |
+| ff_cold_1v98_high | temp=-40.0 | startup | startup | 4.792 | us | at most 10 | met |  |
 | ff_cold_1v98_high | vcm=1.1 | loop | stability | 88.49 | deg | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.0 | hd3_codes | hd3_codes | -56.93 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | hd3_codes | hd3_codes | -57.26 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.2 | hd3_codes | hd3_codes | -57.28 | dBc | at most -45 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | bw_codes | bw_codes | 73.2426 | MHz | at least 60 | met |  |
-| ff_cold_1v98_high | vcm=1.1 | bw_codes | peaking_codes | 0.02499 | dB | at most 0.5 | met |  |
+| ff_cold_1v98_high | vcm=1.0 | hd3_codes | hd3_codes | -57.02 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | hd3_codes | hd3_codes | -57.35 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.2 | hd3_codes | hd3_codes | -57.38 | dBc | at most -45 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | bw_codes | bw_codes | 73.2298 | MHz | at least 60 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | bw_codes | peaking_codes | 0.025652 | dB | at most 0.5 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | powerdown | pd_current | 0.04111 | uA | at most 42 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | powerdown | wake | 4.0 | us | at most 10 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | powerdown | wake_offset | 1.0 | us | at most 20 | met |  |
+| ff_cold_1v98_high | vcm=1.1 | pd_hold | pd_hold | 0.8 | us | at most 20 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | chain | span | 23.424 | dB | at least 21 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | chain | step_min | 0.6646 | dB | at least 0.45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | chain | span | 23.4242 | dB | at least 21 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | chain | step_min | 0.6644 | dB | at least 0.45 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | step_max | 0.7809 | dB | at most 1.05 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | ac31 | bandwidth | 93.7212 | MHz | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | ac31 | bandwidth | 92.1335 | MHz | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | ac31 | bandwidth | 91.9228 | MHz | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | hd3 | hd3 | -62.21 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | hd3 | hd3 | -62.58 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | hd3 | hd3 | -62.5 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.029 | dB | at most 1 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | noise31 | noise | 7.90496 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | noise31 | noise | 7.93054 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | noise31 | noise | 7.94206 | nV/rtHz | at most 9 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | power | power | 9.19304 | mW | at most 12 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | testmode | testmode | 0.2048 | dB | at most 0.3 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | testmode | testmode | 0.1712 | dB | at most 0.3 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | testmode | testmode | 0.1482 | dB | at most 0.3 | met |  |
-| ff_hot_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 2.029497744252978 | mV | at most 2 | missed |  |
-| ff_hot_1v98_high | temp=125.0 | startup | startup | 3.041 | us | at most 10 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | ac31 | bandwidth | 93.7273 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | ac31 | bandwidth | 92.1273 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | ac31 | bandwidth | 91.9151 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | hd3 | hd3 | -62.32 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | hd3 | hd3 | -62.69 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | hd3 | hd3 | -62.61 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | spread31 | gain31_spread | 0.027 | dB | at most 1 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | noise31 | noise | 7.90498 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | noise31 | noise | 7.93069 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | noise31 | noise | 7.94224 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | power | power | 9.16458 | mW | at most 12 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | testmode | testmode | 0.1234 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | testmode | testmode | 0.0895 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | testmode | testmode | 0.0665 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_high | vcm=1.1, sigma of 30 samples | offset | offset | 2.0178831901440337 | mV | at most 2 | missed |  |
+| ff_hot_1v98_high | temp=125.0 | startup | startup | 3.045 | us | at most 10 | met |  |
 | ff_hot_1v98_high | vcm=1.1 | loop | stability | 86.55 | deg | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.0 | hd3_codes | hd3_codes | -57.77 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | hd3_codes | hd3_codes | -58.23 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.2 | hd3_codes | hd3_codes | -58.11 | dBc | at most -45 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | bw_codes | bw_codes | 69.4567 | MHz | at least 60 | met |  |
-| ff_hot_1v98_high | vcm=1.1 | bw_codes | peaking_codes | 0.026904 | dB | at most 0.5 | met |  |
+| ff_hot_1v98_high | vcm=1.0 | hd3_codes | hd3_codes | -57.8 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | hd3_codes | hd3_codes | -58.27 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.2 | hd3_codes | hd3_codes | -58.15 | dBc | at most -45 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | bw_codes | bw_codes | 69.4454 | MHz | at least 60 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | bw_codes | peaking_codes | 0.027225 | dB | at most 0.5 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | powerdown | pd_current | 0.8973 | uA | at most 42 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | powerdown | wake | 2.4 | us | at most 10 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | powerdown | wake_offset | 0.8 | us | at most 20 | met |  |
+| ff_hot_1v98_high | vcm=1.1 | pd_hold | pd_hold | 6.67 | us | at most 20 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | chain | function_typical | 31.0 | steps | at least 31 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | chain | function | 31.0 | steps | at least 31 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | chain | span | 23.3823 | dB | at least 21 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | chain | step_min | 0.7019 | dB | at least 0.45 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | chain | step_max | 0.7869 | dB | at most 1.05 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | chain | monotonic | 0.0 | steps | at most 0 | met |  |
+| ff_hot_1v98_low | vcm=1.0 | ac31 | bandwidth | 139.724 | MHz | at least 60 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | ac31 | bandwidth | 133.282 | MHz | at least 60 | met |  |
+| ff_hot_1v98_low | vcm=1.2 | ac31 | bandwidth | 132.462 | MHz | at least 60 | met |  |
+| ff_hot_1v98_low | vcm=1.0 | hd3 | hd3 | -59.93 | dBc | at most -45 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | hd3 | hd3 | -60.42 | dBc | at most -45 | met |  |
+| ff_hot_1v98_low | vcm=1.2 | hd3 | hd3 | -60.41 | dBc | at most -45 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | spread31 | gain31_spread | 0.089 | dB | at most 1 | met |  |
+| ff_hot_1v98_low | vcm=1.0 | noise31 | noise | 7.01155 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | noise31 | noise | 7.05787 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_low | vcm=1.2 | noise31 | noise | 7.07217 | nV/rtHz | at most 9 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | power | power | 12.5067 | mW | at most 12 | missed |  |
+| ff_hot_1v98_low | vcm=1.0 | testmode | testmode | 0.1906 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | testmode | testmode | 0.1081 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_low | vcm=1.2 | testmode | testmode | 0.0796 | dB | at most 0.3 | met |  |
+| ff_hot_1v98_low | vcm=1.1, sigma of 30 samples | offset | offset | 2.0901729867602694 | mV | at most 2 | missed |  |
+| ff_hot_1v98_low | temp=125.0 | startup | startup | 2.456 | us | at most 10 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | loop | stability | 86.74 | deg | at least 60 | met |  |
+| ff_hot_1v98_low | vcm=1.0 | hd3_codes | hd3_codes | -56.44 | dBc | at most -45 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | hd3_codes | hd3_codes | -57.23 | dBc | at most -45 | met |  |
+| ff_hot_1v98_low | vcm=1.2 | hd3_codes | hd3_codes | -57.23 | dBc | at most -45 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | bw_codes | bw_codes | 96.1354 | MHz | at least 60 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | bw_codes | peaking_codes | 0.012903 | dB | at most 0.5 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | powerdown | pd_current | 0.8973 | uA | at most 42 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | powerdown | wake | 1.8 | us | at most 10 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | powerdown | wake_offset | 0.6 | us | at most 20 | met |  |
+| ff_hot_1v98_low | vcm=1.1 | pd_hold | pd_hold | 7.03 | us | at most 20 | met |  |

@@ -130,9 +130,9 @@ In a gain ramp the loop first cancels stage 2's own offset through the stage-2 g
 
 ### Power-down
 
-With pd high the supply current is leakage only: 0.05 uA at tt and 0.15 uA at 125 C over the five corners, and PD_WORST_DS at the corner crossings (doc/crossings.md), against a limit of 42 uA. Each figure is the mean over the last microsecond of power-down. At 5 ns steps a simulated supply current can alternate by microamperes from one point to the next around that mean (about 2.8 uA at ss_cold in the design review's run), the trapezoidal ringing of the clamped nodes, so read a simulated trace as its mean. Both outputs are pulled to vdd by small PMOS switches and stay within a millivolt of each other. Power-down operating points at every corner found no junction forward biased, on the circuit before the hold repair described next. loop_ref, nbias and the tail lines rest at vss, and pbias and the bleed gates at vdd.
+With pd high the supply current is leakage only: 0.05 uA at tt and 0.15 uA at 125 C over the five corners, and at most 0.90 uA (ff, 125 C, 1.98 V) at the corner crossings (doc/crossings.md), against a limit of 42 uA. Each figure is the mean over the last microsecond of power-down. At 5 ns steps a simulated supply current can alternate by microamperes from one point to the next around that mean (about 2.8 uA at ss_cold in the design review's run), the trapezoidal ringing of the clamped nodes, so read a simulated trace as its mean. Both outputs are pulled to vdd by small PMOS switches and stay within a millivolt of each other. Power-down operating points at every corner found no junction forward biased, on the circuit before the hold repair described next. loop_ref, nbias and the tail lines rest at vss, and pbias and the bleed gates at vdd.
 
-The integrating capacitors hold the loop's correction. While pd is high, transmission gates part the integrator pair from them and pull the pair's drains to vss, so that only the junctions and off currents of small switches reach the held nodes. At 125 C the held difference droops by about 1% in 30 ms, and its common mode falls from 0.9 V to about 0.6 V. After the wake-up the loop resumes from the held correction. The table gives the time from pd falling until the output offset stays within 1 mV of its value before power-down, with 5.9 mV at the pins, so that the loop holds nearly its full range.
+The integrating capacitors hold the loop's correction. While pd is high, transmission gates part the integrator pair from them and small NMOS pull the pair's drains to vss, so that only the junctions and off currents of small switches reach the held nodes. At 125 C the held difference droops by about 1% in 30 ms, and its common mode falls from 0.9 V to about 0.6 V. After the wake-up the loop resumes from the held correction. The table gives the time from pd falling until the output offset stays within 1 mV of its value before power-down, with 5.9 mV at the pins, so that the loop holds nearly its full range.
 
 | Power-down | Code | ss_hot | ss_hot_low | Source |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ The integrating capacitors hold the loop's correction. While pd is high, transmi
 | 70 ms | 27 | 16.5 us | 13.0 us | pd_hold deck, hand run |
 | 100 ms | 27 | 21.6 us | 13.4 us | pd_hold deck, hand run |
 
-The correction is therefore held for 70 ms of power-down at 125 C within the 20 us of the wake-up row, and for longer at lower temperature, where the leakage is smaller. Beyond that the falling common mode slows the wake-up, and after about 300 ms the held difference is gone, so the loop acquires the correction again as after oc_en rises. The restart itself costs the held correction part of its value: the integrator resumes about 0.5 us after pd falls, while the stage outputs are still settling, and can lose up to a fifth of the held difference before it takes it back. The gain and the output common mode are back within 4.2 us at every corner.
+The correction is therefore held for 70 ms of power-down at 125 C within the 20 us of the wake-up row. At -40 C the pd_hold bench gives 0.8 to 1.2 us after 30 ms (doc/crossings.md). Beyond 70 ms at 125 C the falling common mode slows the wake-up, and in a run of 300 ms on a first cut of this circuit the held difference was nearly gone, so the loop acquired the correction again as after oc_en rises. The restart itself costs the held correction part of its value: the integrator resumes about 0.5 us after pd falls, while the stage outputs are still settling, and can lose up to a fifth of the held difference before it takes it back. The gain and the output common mode are back within 4.2 us at every corner.
 
 ## Results
 
@@ -353,10 +353,11 @@ Stage 1 with its degeneration switch array is drawn and extracted, 156 by 203 um
 ## Known limitations
 
 - The lowest -3 dB frequency over the codes is 74 MHz (code 7, ss_hot), with the ladder, stage 2 and the buffer still as schematics with estimated wire loads. Their layouts will lower it.
-- The test-mode error reaches 0.203 dB at ff, 125 C, 1.98 V with a 1.0 V input common mode, because the test common mode of 18/28 of vdd is 1.27 V there. This is recorded in doc/crossings.md, from a run with the offset loop in the circuit.
-- The open offset reaches OFFSET_CROSS_DS at ff, 125 C and 1.98 V with high resistors (doc/crossings.md, 30 samples), and 1.70 mV at tt. With 100 samples it is 1.48 mV at tt and 1.69 mV at that crossing (signoff sim). The loop's own devices add about 0.06 mV to it.
+- The test-mode error reaches 0.19 dB at ff, 125 C, 1.98 V with low resistors and a 1.0 V input common mode, because the test common mode of 18/28 of vdd is 1.27 V there. This is recorded in doc/crossings.md, from a run with the offset loop in the circuit.
+- The open offset reaches 2.09 mV sigma at ff, 125 C and 1.98 V with low resistors and 2.02 mV with high resistors (doc/crossings.md, 30 samples), above the stretch aim of 2 mV, and 1.70 mV at tt. With 100 samples it is 1.48 mV at tt and 1.69 mV at the crossing with high resistors (signoff sim). The loop's own devices add about 0.06 mV to it.
 - The offset aim of 1 mV for the open amplifier is not reached. The stretch row of 2 mV is met, and with the loop on the output offset is about 0.5 mV sigma at every code.
 - The window detector's threshold follows the bias current times a resistance, like the amplifier's own clipping level, and runs from 0.32 V at ss_cold to 0.60 V at ss_hot_low. Signals near full scale at ss_cold come within 0.07 V of it, and a signal 28% above full scale there freezes the loop, which then holds its correction.
 - The loop corner falls with a large correction, to about 11 kHz at ss_cold with the full range in use.
+- Supply power at 1.98 V reaches 12.5 mW at ff and 125 C with low resistors (doc/crossings.md). The 12 mW limit is stated at 1.8 V, and the same corner at 1.8 V gives 11.1 mW (signoff sim of the power bench with the supply moved).
 - The loop's correction is held for 70 ms of power-down at 125 C (ss, 1.62 V) within the 20 us wake-up limit. After 100 ms the output offset takes 21.6 us to return within 1 mV at ss_hot.
 - The wake-up can cost the held correction up to a fifth of its value, which the loop then takes back within the times of the power-down table.
