@@ -66,7 +66,7 @@ Every figure below comes from `signoff run signoff/gainstep.toml` on this revisi
 | Routing, DRC and antenna violations of the routed register | 0 | 0 | |
 | Worst setup and hold slack of the register, 80 MHz, slow and fast libraries, 5% derate | at least 0 ns | 5.208 and 0.157 ns | slow, fast |
 
-The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 and 1.98 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision, also runs the project's rows hd3_codes, bw_codes, peaking_codes, the power-down rows and pd_hold. HD3 over the codes is -53.5 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.1 MHz (ff, 125 C, 1.62 V, high resistors), the power-down current 0.90 uA at most (ff, 125 C, 1.98 V) and pd_hold 17.1 us at most (ff, 125 C, 1.62 V, high resistors). Three rows are missed, none of them a gate. The stretch row of the open offset gives 2.02 and 2.09 mV sigma over its 30 samples at ff, 125 C, 1.98 V with high and low resistors, and 100 samples give 1.69 mV at the first. The supply power of 12.5 mW at ff, 125 C, 1.98 V with low resistors is judged there against the 12 mW that the specification states at 1.8 V, and the same corner at 1.8 V gives 11.1 mW. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
+The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 and 1.98 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision (schematics with stage 1 extracted), also runs the project's rows hd3_codes, bw_codes, peaking_codes, the power-down rows and pd_hold. HD3 over the codes is -53.5 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.1 MHz (ff, 125 C, 1.62 V, high resistors), the power-down current 0.90 uA at most (ff, 125 C, 1.98 V) and pd_hold 17.1 us at most (ff, 125 C, 1.62 V, high resistors). Three rows are missed, none of them a gate. The stretch row of the open offset gives 2.02 and 2.09 mV sigma over its 30 samples at ff, 125 C, 1.98 V with high and low resistors, and 100 samples give 1.69 mV at the first (signoff sim on the circuit before this revision's power-down repairs, which moved none of the stage devices). The supply power of 12.5 mW at ff, 125 C, 1.98 V with low resistors is judged there against the 12 mW that the specification states at 1.8 V, and the same corner at 1.8 V gives 11.1 mW (signoff sim of the power bench with the supply moved). The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
 
 doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
@@ -116,7 +116,7 @@ In production test the tester sets test_en, measures the output offset with the 
 
 The offset loop senses out_p and out_n through series resistors into a PMOS integrator on 13.5 pF of MIM capacitance and injects its correction at the stage-1 outputs through a degenerated NMOS pair, whose DC current matched PMOS sources give back at those nodes. Its corner therefore depends on fine2 only (about 1.4 times higher with fine2 high), not on the ladder tap or fine1. A window detector on the stage-2 outputs freezes the integrator while the output difference is beyond 0.32 to 0.6 V, so that an overload, such as transmit feedthrough of one polarity, leaves the correction where it was. Because stage 2's own offset is cancelled through the stage-2 gain, the output offset steps by a fraction of a millivolt at each fine2 rise of a gain ramp and the loop then takes it up (doc/tgc.md).
 
-With pd high the bias core, the replica amplifier, every tail, bleed and sink, the bias divider and the test dividers carry no current, and both outputs are pulled to vdd. Transmission gates part the integrator pair from the loop's capacitors, which hold the correction through a power-down of up to 70 ms at 125 C with the output offset back within 1 mV 20 us after the wake. When pd falls the core restarts through its start-up branch. The PMOS switches and control gates that leaked most at the fast hot corner crossings have longer channels, which keeps the power-down current there under a microampere (doc/crossings.md).
+With pd high the bias core, the replica amplifier, every tail, bleed and sink, the bias divider and the test dividers carry no current, and both outputs are pulled to vdd. Transmission gates part the integrator pair from the loop's capacitors, which hold the correction through a power-down of up to 70 ms at 125 C with the output offset back within 1 mV 20 us after the wake (hand runs of the pd_hold deck at ss_hot and ss_hot_low, schematics with stage 1 extracted). When pd falls the core restarts through its start-up branch. The PMOS switches and control gates that leaked most at the fast hot corner crossings have longer channels, which keeps the power-down current there under a microampere (doc/crossings.md).
 
 ## Getting started
 

@@ -124,7 +124,7 @@ In a gain ramp the loop first cancels stage 2's own offset through the stage-2 g
 | Change | Result |
 |---|---|
 | oc_en rises | The loop finds the correction within the settling figure above |
-| oc_en falls, or test_inject rises | The correction is cleared within 2 us (1.9 us at ss_cold, hand-run transient on the schematic) |
+| oc_en falls, or test_inject rises | The correction is cleared within 2 us (1.9 us at ss_cold, hand-run transient on the schematic of the revision before the power-down repairs; reset now takes armed in place of run, with the same reset switches, and was not run again) |
 | pd rises | Every current stops and the correction is held |
 | pd falls | The core restarts through its start-up branch, the gain and output common mode are back within 4.2 us, the output offset within 10.2 us after a short power-down and 3.5 us after 30 ms of it (signoff run, ss_hot and ss_hot_low) |
 

@@ -41,3 +41,10 @@ At 125 C the correction is held for 70 ms of power-down within the 20 us limit. 
 - reset is now the NOR of pd and armed (oc_en and not test_inject), which equals the NOR of pd and run in every steady state. run rises three gate delays after pd falls, so the old reset pulsed to 1.35 V at every wake with oc_en high. A probe run at ss_hot after 50 us of power-down shows reset at most 18 uV after the wake.
 - A PMOS 1/0.5 clamps pbias to vdd in power-down (pbias at 1.61999 V at ss_hot, against 0.33 V below vdd before), so the loop's PMOS sources are fully off.
 - Every control gate of the loop has L = 0.25. An off device of L = 0.15 leaks about 0.4 uA a micron at ff, 125 C, 1.98 V, and the loop's gates drew 1.6 uA there in power-down (operating point with each block on its own supply source). A first cut at L = 0.5 took the loop's share to about 0.05 uA, but it slowed the freeze on an overload at ff_cold, where the recovery of the overload bench rose from 0.011 to 1.27 us (signoff run). At L = 0.25 the recovery is 0.011 us there and the powerdown bench gives 0.90 uA for the whole macro at ff, 125 C, 1.98 V with low resistors, the same as at L = 0.5.
+
+## Bench slips met on the way
+
+- The pd_hold deck first wrote its time points with 11 digits, which at 100 ms no longer told apart the steps around the pd edge, and its post script refused the data ("time goes back"). It now writes 15 digits.
+- The pd pulse first had a period of 1 s, so a hand run of 1 s of power-down never woke. The period is now twice the run.
+- `make crossings` first ran the powerdown bench without taking pd_current as printed, and the two cold crossings gave no value. The crossings configuration now carries as_printed for it.
+- pd_hold was run at code 27 alone, and wake_offset at code 31 alone. Other codes were not run after a long power-down.
