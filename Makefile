@@ -54,25 +54,31 @@ tgc: model
 plots:
 	command -v gnuplot >/dev/null || (apt-get update -qq && apt-get install -y -qq gnuplot-nox)
 	tclsh doc/plots.tcl
-	klayout -zz -rd gds=build/layout/stage1.gds -rd png=doc/stage1_layout.png -rd width=600 -r layout/render.py
+	$(MAKE) picture
 
-# Draw stage 1 into build/layout/stage1.gds
-.PHONY: layout picture
+# Draw every drawn block into build/layout/BLOCK.gds
+.PHONY: layout extracted picture
+DRAWN := stage1 stage2 ladder buffer
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
-	rm -f build/layout/stage1.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl </dev/null
-	test -s build/layout/stage1.gds
+layout: $(addprefix layout-,$(DRAWN))
 
-# Extract stage 1, then merge its fingers for the chain benches
-.PHONY: extracted
-extracted: layout
-	signoff extract signoff/stage1.toml stage1
-	tclsh layout/merge.tcl build/extracted/stage1.spice build/extracted/stage1_merged.spice
+layout-%:
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	test -s build/layout/$*.gds
 
-# Redraw the layout picture in doc/
+# Extract each drawn block, then merge its fingers for the chain benches
+extracted: $(addprefix extracted-,$(DRAWN))
+
+extracted-%: layout-%
+	signoff extract signoff/$*.toml $*
+	tclsh layout/merge.tcl build/extracted/$*.spice build/extracted/$*_merged.spice
+
+# Redraw the layout pictures in doc/
 picture: layout
-	klayout -zz -rd gds=build/layout/stage1.gds -rd png=doc/stage1_layout.png -rd width=600 -r layout/render.py
+	for block in $(DRAWN); do \
+		klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png -rd width=600 -r layout/render.py || exit 1; \
+	done
 
 clean:
 	$(MAKE) -C logic clean

@@ -1,13 +1,7 @@
 # Stage 1 layout
 
-snap internal
-set out build/layout
-
-# Start from an empty pieces folder, because load would read a piece left by an
-# earlier run and the generator would then draw over it
-file delete -force $out/pieces
-file mkdir $out/pieces
-addpath $out/pieces
+source [file join [file dirname [info script]] place.tcl]
+pieces_folder stage1
 
 # Ru array in placement order, left to right: unit, net at its upper end, net at its lower end
 set array {
@@ -103,189 +97,6 @@ set trunk_pitch 1.6
 set track_pitch 0.9
 set track_width 0.5
 
-# Microns to internal units, and painting in microns
-proc u {x} {expr {int(round($x * 200.0))}}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
-        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Contacts are painted last, so that no wire painted later replaces them
-set cuts {}
-proc cut {layer x1 y1 x2 y2} {lappend ::cuts [list $layer $x1 $y1 $x2 $y2]}
-
-proc via1 {x y w h} {
-    set dx [expr {$w / 2.0}]
-    set dy [expr {$h / 2.0}]
-    paint_box metal1 [expr {$x - $dx - 0.04}] [expr {$y - $dy - 0.04}] [expr {$x + $dx + 0.04}] [expr {$y + $dy + 0.04}]
-    paint_box metal2 [expr {$x - $dx - 0.04}] [expr {$y - $dy - 0.04}] [expr {$x + $dx + 0.04}] [expr {$y + $dy + 0.04}]
-    cut via1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc via2 {x y w h} {
-    set dx [expr {$w / 2.0}]
-    set dy [expr {$h / 2.0}]
-    paint_box metal2 [expr {$x - $dx - 0.05}] [expr {$y - $dy - 0.05}] [expr {$x + $dx + 0.05}] [expr {$y + $dy + 0.05}]
-    cut via2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc mcon {x y} {
-    paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    cut viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Draw one device with the kit's generator and read its geometry back
-proc piece {name device params} {
-    load $name -silent
-    box values 0 0 0 0
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
-    save $::out/pieces/$name
-    set geometry [dict create strips {} gates {} ends {}]
-    set bbox {1e9 1e9 -1e9 -1e9}
-    set file [open $::out/pieces/$name.mag]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            dict set geometry ring [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        }
-        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2] || $layer eq "checkpaint"} continue
-        set rect [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        set bbox [list [expr {min([lindex $bbox 0], [lindex $rect 0])}] [expr {min([lindex $bbox 1], [lindex $rect 1])}] \
-            [expr {max([lindex $bbox 2], [lindex $rect 2])}] [expr {max([lindex $bbox 3], [lindex $rect 3])}]]
-        switch $layer {
-            ndiffc - pdiffc {dict lappend geometry strips $rect}
-            polycont {dict lappend geometry gates $rect}
-            xpolycontact {dict lappend geometry ends $rect}
-        }
-    }
-    close $file
-    dict set geometry bbox $bbox
-    dict set geometry strips [lsort -real -index 0 [dict get $geometry strips]]
-    dict set geometry ends [lsort -real -index 0 [dict get $geometry ends]]
-    return $geometry
-}
-
-proc place {cell x y} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $cell child 0 0
-}
-
-# Spines are vertical metal3 wires that grow to cover every via put on them
-set spines {}
-proc spine {net x width} {
-    dict set ::spines $net $x [list $width 1e9 -1e9]
-}
-
-proc reach {net x y1 y2} {
-    lassign [dict get $::spines $net $x] width low high
-    dict set ::spines $net $x [list $width [expr {min($low, $y1)}] [expr {max($high, $y2)}]]
-}
-
-# Run a metal2 wire over x1..x2 at y1..y2 out to the spines of its net, on one side or both
-proc connect {net x1 y1 x2 y2 {side 0}} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    if {[dict exists $::spines $net]} {
-        dict for {x entry} [dict get $::spines $net] {
-            if {$x * $side < 0} continue
-            set width [lindex $entry 0]
-            set left [expr {min($left, $x - $width / 2.0)}]
-            set right [expr {max($right, $x + $width / 2.0)}]
-            via2 $x [expr {($y1 + $y2) / 2.0}] [expr {$width - 0.2}] [expr {$y2 - $y1 - 0.1}]
-            reach $net $x $y1 $y2
-        }
-    }
-    paint_box metal2 $left $y1 $right $y2
-}
-
-# Strap one row of pieces: strips to their bands, rings to the body band, gates to the gate spine
-proc row {y pieces bands} {
-    global geometry devices
-    set cell [dict get $devices [lindex $pieces 0] cell]
-    set shape [dict get $geometry $cell]
-    lassign [dict get $shape bbox] bx1 by1 bx2 by2
-    set y0 [expr {$y - $by1}]
-    set strip [lindex [dict get $shape strips] 0]
-    set low [expr {$y0 + [lindex $strip 1] + 0.3}]
-    set high [expr {$y0 + [lindex $strip 3] - 0.3}]
-    set count [llength $bands]
-    set gap 0.3
-    set height [expr {($high - $low - ($count - 1) * $gap) / $count}]
-    set band_y {}
-    set index 0
-    foreach net $bands {
-        set top [expr {$high - $index * ($height + $gap)}]
-        dict set band_y $net [list [expr {$top - $height}] $top]
-        incr index
-    }
-    set row_left 1e9
-    set row_right -1e9
-    foreach {device x} $pieces {
-        set info [dict get $devices $device]
-        place $cell $x $y0
-        set row_left [expr {min($row_left, $x + $bx1)}]
-        set row_right [expr {max($row_right, $x + $bx2)}]
-
-        # source and drain strips, even strips are sources
-        set index 0
-        foreach rect [dict get $shape strips] {
-            set net [dict get $info [expr {$index % 2 ? "drain" : "source"}]]
-            lassign [dict get $band_y $net] b1 b2
-            set sx [expr {$x + ([lindex $rect 0] + [lindex $rect 2]) / 2.0}]
-            via1 $sx [expr {($b1 + $b2) / 2.0}] 0.26 [expr {$b2 - $b1 - 0.1}]
-            incr index
-        }
-
-        # guard ring sides to the body band
-        lassign [dict get $shape ring] rx1 ry1 rx2 ry2
-        lassign [dict get $band_y [dict get $info body]] b1 b2
-        foreach rx [list $rx1 $rx2] {
-            set by [expr {($b1 + $b2) / 2.0}]
-            mcon [expr {$x + $rx}] $by
-            via1 [expr {$x + $rx}] $by 0.26 0.26
-        }
-
-        # gate contacts, one bar above and one below the channel
-        set gate [dict get $info gate]
-        foreach side {1 -1} {
-            set left 1e9
-            set right -1e9
-            set ylow 1e9
-            set yhigh -1e9
-            foreach rect [dict get $shape gates] {
-                lassign $rect gx1 gy1 gx2 gy2
-                if {($gy1 + $gy2) * $side < 0} continue
-                set left [expr {min($left, $gx1)}]
-                set right [expr {max($right, $gx2)}]
-                set ylow [expr {min($ylow, $gy1)}]
-                set yhigh [expr {max($yhigh, $gy2)}]
-            }
-            if {$left > $right} continue
-            set g1 [expr {$y0 + $ylow - 0.03}]
-            set g2 [expr {$y0 + $yhigh + 0.03}]
-            set left [expr {$x + $left - 0.06}]
-            set right [expr {$x + $right + 0.06}]
-            set gx [dict get $::gate_x $gate]
-            paint_box metal1 [expr {min($left, $gx)}] $g1 [expr {max($right, $gx)}] $g2
-            if {[dict exists $::spines $gate]} {
-                set gy [expr {($g1 + $g2) / 2.0}]
-                via1 $gx $gy 0.26 0.26
-                via2 $gx $gy 0.28 0.28
-                reach $gate $gx [expr {$gy - 0.2}] [expr {$gy + 0.2}]
-            } else {
-                lappend ::gate_lines $gate $g1 $g2
-            }
-        }
-    }
-    foreach net $bands {
-        lassign [dict get $band_y $net] b1 b2
-        connect $net $row_left $b1 $row_right $b2
-    }
-    return [expr {$y + $by2 - $by1}]
-}
-
 # Pieces
 set geometry [dict create]
 dict set geometry pair [piece pair sky130_fd_pr__nfet_01v8 {w 3.6 l 0.5 nf 80}]
@@ -294,11 +105,6 @@ dict set geometry bleed [piece bleed sky130_fd_pr__pfet_01v8 {w 16 l 2 nf 20}]
 dict set geometry switch [piece switch sky130_fd_pr__nfet_01v8 {w 6 l 0.15 nf 4}]
 set unit_count [expr {[llength $array] / 3}]
 dict set geometry array [piece array sky130_fd_pr__res_high_po_1p41 [list w 1.41 l 3.2 nx $unit_count]]
-
-proc size {cell} {
-    lassign [dict get $::geometry $cell bbox] x1 y1 x2 y2
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
 
 # Floorplan: every block is centred on the axis x = 0
 lassign [size pair] pair_width pair_height
@@ -439,64 +245,6 @@ dict for {net xs} $upper_x {
     }
 }
 
-# Pack tracks whose spans do not meet into shared lanes, first fit from the left
-proc lanes {xs_by_net} {
-    set spans {}
-    dict for {net xs} $xs_by_net {
-        set left 1e9
-        set right -1e9
-        foreach x $xs {
-            set left [expr {min($left, $x - 0.3)}]
-            set right [expr {max($right, $x + 0.3)}]
-        }
-        if {[dict exists $::spines $net]} {
-            dict for {x entry} [dict get $::spines $net] {
-                set left [expr {min($left, $x - [lindex $entry 0] / 2.0)}]
-                set right [expr {max($right, $x + [lindex $entry 0] / 2.0)}]
-            }
-        }
-        lappend spans [list $net $left $right]
-    }
-    set lane_right {}
-    set lane_of {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net left right
-        set chosen -1
-        for {set lane 0} {$lane < [llength $lane_right]} {incr lane} {
-            if {[lindex $lane_right $lane] + 1.0 < $left} {
-                set chosen $lane
-                break
-            }
-        }
-        if {$chosen < 0} {
-            lappend lane_right $right
-            set chosen [expr {[llength $lane_right] - 1}]
-        } else {
-            lset lane_right $chosen $right
-        }
-        dict set lane_of $net $chosen
-    }
-    return $lane_of
-}
-
-# Stubs from unit ends down or up to their net's track
-proc bank {xs_by_net lane_of first_y step pad_y} {
-    global track_width
-    set away [expr {$step > 0 ? 1 : -1}]
-    dict for {net xs} $xs_by_net {
-        set ty [expr {$first_y + [dict get $lane_of $net] * $step}]
-        foreach x $xs {
-            paint_box metal1 [expr {$x - 0.25}] $pad_y [expr {$x + 0.25}] [expr {$ty + $away * $track_width / 2.0}]
-            via1 $x $ty 0.26 [expr {$track_width - 0.1}]
-        }
-        if {$xs eq ""} {
-            set xs [dict keys [dict get $::spines $net]]
-        }
-        connect $net [tcl::mathfunc::min {*}$xs] [expr {$ty - $track_width / 2.0}] \
-            [tcl::mathfunc::max {*}$xs] [expr {$ty + $track_width / 2.0}]
-    }
-}
-
 set upper_lanes [lanes $upper_x]
 set lower_lanes [lanes $lower_x]
 set upper_count [expr {[tcl::mathfunc::max {*}[dict values $upper_lanes]] + 1}]
@@ -582,12 +330,6 @@ foreach {x1 y1 x2 y2} [list $r1 $s1 [expr {$r2 + 0.17}] [expr {$s1 + 0.17}] \
 set bleed_half [expr {$bleed_width + $column_gap / 2.0}]
 paint_box nwell -$bleed_half $bleed_bottom $bleed_half $bleed_top
 
-# Port labels on metal
-proc port_label {name layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    label $name c $layer
-}
 port_label vss metal3 -$edge 0 $edge $rail
 port_label vdd metal3 -$edge [expr {$cell_top - $rail}] $edge $cell_top
 foreach net {in_p in_n out_p out_n} {
@@ -605,13 +347,5 @@ foreach {gate layer rect} $port_boxes {
 }
 
 # Outputs
-select top cell
-set area [box values]
-puts "stage1 size [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
-drc catchup
-drc count total
-foreach {why boxes} [drc listall why] {
-    puts "drc: $why, [llength $boxes] places, first at [lrange [lindex $boxes 0] 0 1] (internal units)"
-}
-gds write $out/stage1.gds
+finish stage1
 quit -noprompt
