@@ -36,8 +36,8 @@
 * supply and differential 5 MHz source, 50 ohm per side
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
-vsig_p src_p cm sin(0 {amplitude} {frequency})
-vsig_n src_n cm sin(0 {-amplitude} {frequency})
+vsig_p src_p cm dc 0 ac 0.5 sin(0 {amplitude} {frequency})
+vsig_n src_n cm dc 0 ac -0.5 sin(0 {-amplitude} {frequency})
 rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
 
@@ -100,9 +100,13 @@ foreach code 0 1 2 3 4 5 6 7 8 16 24
   alterparam fine1_2_level = $&fine1_2_on
   alterparam fine2_level = $&fine2_on
 
-  * Start from the nominal gain, with 0.4 dB lost in the 50 ohm source
-  let nominal_db = -9.25 + 0.75 * code_value - 0.4
-  let first_level = swing_target / 4 / 10 ^ (nominal_db / 20)
+  reset
+
+  * Start from the small-signal gain at the test frequency, so that most
+  * codes reach the target swing in their first transient
+  ac lin 1 $&frequency $&frequency
+  let small_signal_gain = abs(v(out_p) - v(out_n))
+  let first_level = swing_target / 4 / small_signal_gain
   set level_now = "$&first_level"
   alterparam amplitude = $level_now
   reset
