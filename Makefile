@@ -77,7 +77,7 @@ extracted-%: layout-%
 # Redraw the layout pictures in doc/
 picture: layout
 	for block in $(DRAWN); do \
-		klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png -rd width=600 -r layout/render.py || exit 1; \
+		klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png -rd scale=4 -r layout/render.py || exit 1; \
 	done
 
 clean:

@@ -17,14 +17,17 @@ namespace eval ::crossings {
         {ff_hot_1v98_low   ff 1.98 125 low}
     }
 
-    # Leaf cells, stage 1 from its extracted layout
+    # Leaf cells, the drawn ones from their extracted layouts
     variable cells {
         bias        {schematic cells/bias.spice}
-        ladder      {schematic cells/ladder.spice}
+        ladder      {schematic cells/ladder.spice layout build/layout/ladder.gds parasitics c
+                     extracted build/extracted/ladder_merged.spice}
         stage1      {schematic cells/stage1.spice layout build/layout/stage1.gds parasitics c
                      extracted build/extracted/stage1_merged.spice}
-        stage2      {schematic cells/stage2.spice}
-        buffer      {schematic cells/buffer.spice}
+        stage2      {schematic cells/stage2.spice layout build/layout/stage2.gds parasitics c
+                     extracted build/extracted/stage2_merged.spice}
+        buffer      {schematic cells/buffer.spice layout build/layout/buffer.gds parasitics c
+                     extracted build/extracted/buffer_merged.spice}
         testmode    {schematic cells/testmode.spice}
         offset_loop {schematic cells/offset_loop.spice}
     }
@@ -435,7 +438,7 @@ proc ::crossings::main {arguments} {
 
     # Read the options
     set options [dict create -jobs 4 -table doc/crossings.md -build build/crossings -signoff signoff \
-        -benches "" -crossings "" -watch cells,benches,signoff/gainstep.limits.toml,build/extracted/stage1_merged.spice]
+        -benches "" -crossings "" -watch cells,benches,signoff/gainstep.limits.toml,build/extracted]
     if {[llength $arguments] % 2 != 0} {
         error "usage: tclsh benches/crossings.tcl ?-jobs N? ?-benches a,b? ?-crossings a,b? ?-table F? ?-build D? ?-signoff CMD? ?-watch a,b?"
     }

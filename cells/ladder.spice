@@ -54,42 +54,31 @@ xi3p tap3_b tap3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4
 * is off. A well tied to the pin forward biases the off switch's drain junction
 * at the low codes, where the pin swings 7/8 of its signal away from the gates,
 * and so set the HD3 at the stage-1 gates at 125 C.
-xt0pn in_p tap0 g_p vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=77.4 ps=77.4 $ helps at tt and ff, off at ss -40 C
-xt0pp in_p tap0_b g_p well0_p sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=200 ad=87 as=87 pd=416 ps=416 $ under 150 Ohm at ss -40 C, 1.62 V, 1.0 V common mode
+xt0pn in_p tap0 g_p vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96 $ helps at tt and ff, off at ss -40 C
+xt0pp in_p tap0_b g_p well0_p sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=87 as=87 pd=334.8 ps=334.8 $ under 150 Ohm at ss -40 C, 1.62 V, 1.0 V common mode
 xwell0pv well0_p tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ in its own well at vdd
 xwell0pt well0_p tap0_b in_p well0_p sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ carries only junction leakage
-xt0nn in_n tap0 g_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=17.4 as=17.4 pd=77.4 ps=77.4
-xt0np in_n tap0_b g_n well0_n sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=200 ad=87 as=87 pd=416 ps=416
+xt0nn in_n tap0 g_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=66.96 ps=66.96
+xt0np in_n tap0_b g_n well0_n sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=87 as=87 pd=334.8 ps=334.8
 xwell0nv well0_n tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xwell0nt well0_n tap0_b in_n well0_n sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * tap 1
-xt1pn n1_p tap1 g_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
-xt1pp n1_p tap1_b g_p n1_p sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276 $ 200 Ohm at ss -40 C and a 1.0 V common mode, beside about Ru/2 of ladder
-xt1nn n1_n tap1 g_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
-xt1np n1_n tap1_b g_n n1_n sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276
+xt1pn n1_p tap1 g_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xt1pp n1_p tap1_b g_p n1_p sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2 $ 200 Ohm at ss -40 C and a 1.0 V common mode, beside about Ru/2 of ladder
+xt1nn n1_n tap1 g_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xt1np n1_n tap1_b g_n n1_n sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2
 
 * tap 2
-xt2pn n2_p tap2 g_p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=8.7 as=8.7 pd=38.7 ps=38.7
-xt2pp n2_p tap2_b g_p n2_p sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=99 ad=43.5 as=43.5 pd=207 ps=207 $ 270 Ohm at ss -40 C and 1.0 V
-xt2nn n2_n tap2 g_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=8.7 as=8.7 pd=38.7 ps=38.7
-xt2np n2_n tap2_b g_n n2_n sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=99 ad=43.5 as=43.5 pd=207 ps=207
+xt2pn n2_p tap2 g_p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48
+xt2pp n2_p tap2_b g_p n2_p sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=43.5 as=43.5 pd=167.4 ps=167.4 $ 270 Ohm at ss -40 C and 1.0 V
+xt2nn n2_n tap2 g_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48
+xt2np n2_n tap2_b g_n n2_n sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=43.5 as=43.5 pd=167.4 ps=167.4
 
 * tap 3
-xt3pn n3_p tap3 g_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
-xt3pp n3_p tap3_b g_p n3_p sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276 $ as tap 1, since codes 4 to 7 were the slowest with 100 um
-xt3nn n3_n tap3 g_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=20 ad=11.6 as=11.6 pd=51.6 ps=51.6
-xt3np n3_n tap3_b g_n n3_n sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=132 ad=58 as=58 pd=276 ps=276
+xt3pn n3_p tap3 g_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xt3pp n3_p tap3_b g_p n3_p sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2 $ as tap 1, since codes 4 to 7 were the slowest with 100 um
+xt3nn n3_n tap3 g_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=44.64 ps=44.64
+xt3np n3_n tap3_b g_n n3_n sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=223.2
 
-* estimated wire load, with the switch n-wells on the pin and tap nets
-Cwire_g_p g_p vss 30f
-Cwire_g_n g_n vss 30f
-Cwire_in_p in_p vss 40f
-Cwire_in_n in_n vss 40f
-Cwire_n1_p n1_p vss 20f
-Cwire_n1_n n1_n vss 20f
-Cwire_n2_p n2_p vss 20f
-Cwire_n2_n n2_n vss 20f
-Cwire_n3_p n3_p vss 20f
-Cwire_n3_n n3_n vss 20f
 .ends ladder

@@ -5,8 +5,6 @@
 * input pair, 40 bias units per side, each side in its own p-well island
 xpair_p out_p in_p src_p src_p sky130_fd_pr__nfet_01v8 w=576 l=0.5 nf=160 ad=167 as=167 pd=670 ps=670 $ 40 units of 14.4/0.5
 xpair_n out_n in_n src_n src_n sky130_fd_pr__nfet_01v8 w=576 l=0.5 nf=160 ad=167 as=167 pd=670 ps=670 $ 40 units of 14.4/0.5
-Cwell_p src_p vdd 380f $ estimated island to deep n-well junction, 1100 um2
-Cwell_n src_n vdd 380f $ estimated island to deep n-well junction, 1100 um2
 
 * tails
 * 5 Ru under each tail unit, as in stage 1. Stage 2 gains near unity at code
@@ -88,15 +86,10 @@ xstep_n3 step_n step_n2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_n2 step_n2 step_n1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 xstep_n1 step_n1 src_n vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* Output pole against the source zero. The tails, the well islands and the
-* pairs load each source, so without this capacitor the heavily degenerated
-* stage peaks near 200 MHz. Its size trades the peaking at fine2 = 0 (code 24
-* at ss, 125 C with low resistors) against the bandwidth at fine2 = 1.
-xcomp out_p out_n sky130_fd_pr__cap_mim_m3_1 w=11 l=10 $ about 0.23 pF
+* Output pole against the source zero. Its size trades the peaking at fine2 = 0
+* (code 24) against the bandwidth of codes 7 and 15. The extracted layout puts
+* far less capacitance on the sources than the first estimate, so 4 x 4 um
+* is enough where 11 x 10 um was needed on the schematic.
+xcomp out_p out_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 0.04 pF
 
-* estimated wire loads
-Cwire_out_p out_p vss 40f $ estimated wire load
-Cwire_out_n out_n vss 40f $ estimated wire load
-Cwire_src_p src_p vss 30f $ estimated wire load
-Cwire_src_n src_n vss 30f $ estimated wire load
 .ends stage2

@@ -241,6 +241,18 @@ proc changed_inputs {report root} {
 }
 
 # Write rows to a data file for gnuplot
+# Names of the cells that a configuration simulates from their own extraction
+proc extracted_cells {config} {
+    set names {}
+    foreach block [lrange [split [string map [list {[[cell]]} \x01] $config] \x01] 1 end] {
+        regexp {^[^\[]*} $block block
+        if {[regexp -line {^name = "([^"]+)"} $block -> name] && [regexp -line {^extracted = } $block]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
 proc write_data {path rows} {
     set channel [open $path w]
     foreach row $rows {
@@ -371,7 +383,11 @@ if {[info script] eq $::argv0} {
             {"set xrange [0:31]" "set yrange [0:*]" "set pointsize 0.5" "set arrow from 0,60 to 31,60 nohead dt 2"}
 
         # Write the results table into the datasheet
-        set transistors "transistors, stage 1 extracted"
+        set drawn [extracted_cells [read_text [file join $root signoff gainstep.toml]]]
+        if {![llength $drawn]} {
+            fail "signoff/gainstep.toml simulates no cell from its extraction"
+        }
+        set transistors "transistors, [join $drawn {, }] extracted"
         set sources [dict create model_gain "model against transistors" model_bandwidth "model against transistors" \
             logic_bench "RTL in Icarus, model in ngspice" logic_reset "RTL in Icarus" \
             flow_violations "routed register" flow_setup "routed register" flow_hold "routed register"]

@@ -41,6 +41,14 @@ proc via2 {x y w h} {
     cut via2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
+proc via3 {x y w h} {
+    set dx [expr {$w / 2.0}]
+    set dy [expr {$h / 2.0}]
+    paint_box metal3 [expr {$x - $dx - 0.06}] [expr {$y - $dy - 0.06}] [expr {$x + $dx + 0.06}] [expr {$y + $dy + 0.06}]
+    paint_box metal4 [expr {$x - $dx - 0.065}] [expr {$y - $dy - 0.065}] [expr {$x + $dx + 0.065}] [expr {$y + $dy + 0.065}]
+    cut via3 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
 proc mcon {x y} {
     paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     cut viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -257,6 +265,106 @@ proc bank {xs_by_net lane_of first_y step pad_y} {
         }
         connect $net [tcl::mathfunc::min {*}$xs] [expr {$ty - $track_width / 2.0}] \
             [tcl::mathfunc::max {*}$xs] [expr {$ty + $track_width / 2.0}]
+    }
+}
+
+# Place the Ru array above y between its two banks of tracks, tie its guard ring
+# to ground, and return the top of the upper bank
+proc resistor_array {y {lower_nets {}}} {
+    global array geometry spines track_pitch
+    # Unit ends, upper and lower, each in placement order
+    set upper_ends {}
+    set lower_ends {}
+    foreach rect [dict get $geometry array ends] {
+        if {[lindex $rect 1] > 0} {lappend upper_ends $rect} else {lappend lower_ends $rect}
+    }
+    set upper_ends [lsort -real -index 0 $upper_ends]
+    set lower_ends [lsort -real -index 0 $lower_ends]
+    lassign [lindex $upper_ends 0] x1 upper_pad x2 y2
+    set upper_pad [expr {($upper_pad + $y2) / 2.0}]
+    lassign [lindex $lower_ends 0] x1 lower_pad x2 y2
+    set lower_pad [expr {($lower_pad + $y2) / 2.0}]
+
+    # Unit x of every net on each bank, with the nets that have no unit on the lower bank
+    set upper_x {}
+    set lower_x {}
+    set index 0
+    foreach {unit upper lower} $array {
+        lassign [lindex $upper_ends $index] x1 y1 x2 y2
+        dict lappend upper_x $upper [expr {($x1 + $x2) / 2.0}]
+        lassign [lindex $lower_ends $index] x1 y1 x2 y2
+        dict lappend lower_x $lower [expr {($x1 + $x2) / 2.0}]
+        incr index
+    }
+
+    foreach net $lower_nets {
+        if {![dict exists $lower_x $net]} {dict set lower_x $net {}}
+    }
+
+    # A net on both banks with no spine of its own gets a jumper beside its first
+    # unit, kept clear of the switch risers near the axis
+    dict for {net xs} $upper_x {
+        if {[dict exists $lower_x $net] && ![dict exists $spines $net]} {
+            set jx [expr {[lindex $xs 0] - 0.945}]
+            if {abs($jx) < 6.0} {set jx [expr {$jx > 0 ? $jx + 6.0 : $jx - 6.0}]}
+            spine $net $jx 0.6
+        }
+    }
+
+    set upper_lanes [lanes $upper_x]
+    set lower_lanes [lanes $lower_x]
+    set upper_count [expr {[tcl::mathfunc::max {*}[dict values $upper_lanes]] + 1}]
+    set lower_count [expr {[tcl::mathfunc::max {*}[dict values $lower_lanes]] + 1}]
+    set array_bottom [expr {$y + 1.0 + $lower_count * $track_pitch + 0.8}]
+    set array_y [expr {$array_bottom - [lindex [dict get $geometry array bbox] 1]}]
+    set array_top [expr {$array_y + [lindex [dict get $geometry array bbox] 3]}]
+    place array 0 $array_y
+    bank $lower_x $lower_lanes [expr {$array_bottom - 0.8}] -$track_pitch [expr {$array_y + $lower_pad}]
+    bank $upper_x $upper_lanes [expr {$array_top + 0.8}] $track_pitch [expr {$array_y + $upper_pad}]
+    set y [expr {$array_top + 0.8 + $upper_count * $track_pitch}]
+    puts "array lanes: $lower_count lower, $upper_count upper"
+
+    # Array guard ring to ground on both sides
+    lassign [dict get $geometry array ring] rx1 ry1 rx2 ry2
+    foreach rx [list $rx1 $rx2] side {-1 1} {
+        mcon $rx $array_y
+        via1 $rx $array_y 0.26 0.26
+        connect vss $rx [expr {$array_y - 0.2}] $rx [expr {$array_y + 0.2}] $side
+    }
+    return $y
+}
+# Paint the spines and the contacts, then flatten the block, since the wells
+# drawn next would clash with the pieces' own wells in a hierarchy
+proc flatten_block {block} {
+    dict for {net entries} $::spines {
+        dict for {x entry} $entries {
+            lassign $entry width low high
+            if {$low > $high} continue
+            paint_box metal3 [expr {$x - $width / 2.0}] [expr {$low - 0.05}] [expr {$x + $width / 2.0}] [expr {$high + 0.05}]
+        }
+    }
+    foreach entry $::cuts {
+        paint_box {*}$entry
+    }
+    flatten $block
+    load $block
+}
+
+# Deep n-well over a box of p-well islands, with its n-well and tap ring
+proc deep_nwell {left bottom right top} {
+    paint_box dnwell [expr {$left - 2.0}] [expr {$bottom - 2.0}] [expr {$right + 2.0}] [expr {$top + 2.0}]
+    paint_box nwell [expr {$left - 2.4}] [expr {$bottom - 2.4}] [expr {$right + 2.4}] [expr {$top + 2.4}]
+    set r1 [expr {$left - 1.085}]
+    set r2 [expr {$right + 0.915}]
+    set s1 [expr {$bottom - 1.085}]
+    set s2 [expr {$top + 0.915}]
+    foreach {x1 y1 x2 y2} [list $r1 $s1 [expr {$r2 + 0.17}] [expr {$s1 + 0.17}] \
+            $r1 $s2 [expr {$r2 + 0.17}] [expr {$s2 + 0.17}] \
+            $r1 $s1 [expr {$r1 + 0.17}] [expr {$s2 + 0.17}] \
+            $r2 $s1 [expr {$r2 + 0.17}] [expr {$s2 + 0.17}]] {
+        paint_box nsubdiff $x1 $y1 $x2 $y2
+        paint_box locali $x1 $y1 $x2 $y2
+        paint_box nsubdiffcont [expr {min($x1 + 0.3, $x2)}] [expr {min($y1 + 0.3, $y2)}] [expr {max($x2 - 0.3, $x1)}] [expr {max($y2 - 0.3, $y1)}]
     }
 }
 

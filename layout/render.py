@@ -1,4 +1,4 @@
-# Stage 1 layout picture
+# Layout picture
 
 import struct
 import zlib
@@ -21,6 +21,7 @@ LAYERS = [
 gds = globals()["gds"]
 png = globals()["png"]
 width = int(globals().get("width", "900"))
+scale = float(globals().get("scale", "0"))
 
 view = pya.LayoutView()
 view.load_layout(gds, False)
@@ -44,6 +45,8 @@ if "window" in globals():
     box = pya.DBox(x1, y1, x2, y2)
 else:
     box = view.active_cellview().layout().top_cell().dbbox().enlarged(1, 1)
+if scale > 0:
+    width = int(scale * box.width())
 height = int(width * box.height() / box.width())
 view.resize(width, height)
 view.zoom_box(box)

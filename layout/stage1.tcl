@@ -203,68 +203,7 @@ dict for {gate span} $gate_spans {
 }
 
 # Resistor array between its two banks of tracks
-
-# Unit ends, upper and lower, each in placement order
-set upper_ends {}
-set lower_ends {}
-foreach rect [dict get $geometry array ends] {
-    if {[lindex $rect 1] > 0} {lappend upper_ends $rect} else {lappend lower_ends $rect}
-}
-set upper_ends [lsort -real -index 0 $upper_ends]
-set lower_ends [lsort -real -index 0 $lower_ends]
-lassign [lindex $upper_ends 0] x1 upper_pad x2 y2
-set upper_pad [expr {($upper_pad + $y2) / 2.0}]
-lassign [lindex $lower_ends 0] x1 lower_pad x2 y2
-set lower_pad [expr {($lower_pad + $y2) / 2.0}]
-
-# Unit x of every net on each bank, with the switch nets on the lower bank
-set upper_x {}
-set lower_x {}
-set index 0
-foreach {unit upper lower} $array {
-    lassign [lindex $upper_ends $index] x1 y1 x2 y2
-    dict lappend upper_x $upper [expr {($x1 + $x2) / 2.0}]
-    lassign [lindex $lower_ends $index] x1 y1 x2 y2
-    dict lappend lower_x $lower [expr {($x1 + $x2) / 2.0}]
-    incr index
-}
-foreach device {switch_0 switch_1 switch_2} {
-    foreach end {drain source} {
-        set net [dict get $devices $device $end]
-        if {![dict exists $lower_x $net]} {dict set lower_x $net {}}
-    }
-}
-
-# A net on both banks with no spine of its own gets a jumper beside its first
-# unit, kept clear of the switch risers near the axis
-dict for {net xs} $upper_x {
-    if {[dict exists $lower_x $net] && ![dict exists $spines $net]} {
-        set jx [expr {[lindex $xs 0] - 0.945}]
-        if {abs($jx) < 6.0} {set jx [expr {$jx > 0 ? $jx + 6.0 : $jx - 6.0}]}
-        spine $net $jx 0.6
-    }
-}
-
-set upper_lanes [lanes $upper_x]
-set lower_lanes [lanes $lower_x]
-set upper_count [expr {[tcl::mathfunc::max {*}[dict values $upper_lanes]] + 1}]
-set lower_count [expr {[tcl::mathfunc::max {*}[dict values $lower_lanes]] + 1}]
-set array_bottom [expr {$y + 1.0 + $lower_count * $track_pitch + 0.8}]
-set array_y [expr {$array_bottom - [lindex [dict get $geometry array bbox] 1]}]
-set array_top [expr {$array_y + [lindex [dict get $geometry array bbox] 3]}]
-place array 0 $array_y
-bank $lower_x $lower_lanes [expr {$array_bottom - 0.8}] -$track_pitch [expr {$array_y + $lower_pad}]
-bank $upper_x $upper_lanes [expr {$array_top + 0.8}] $track_pitch [expr {$array_y + $upper_pad}]
-set y [expr {$array_top + 0.8 + $upper_count * $track_pitch}]
-puts "array lanes: $lower_count lower, $upper_count upper"
-
-# Array guard ring to ground on both sides
-lassign [dict get $geometry array ring] rx1 ry1 rx2 ry2
-foreach rx [list $rx1 $rx2] side {-1 1} {
-    mcon $rx $array_y
-    via1 $rx $array_y 0.26 0.26
-    connect vss $rx [expr {$array_y - 0.2}] $rx [expr {$array_y + 0.2}] $side
-}
+set y [resistor_array $y {f0_p f0_n f1_p f1_n f2_p f2_n}]
 
 # Bleed transistors, two columns crossed row by row
 set y [expr {$y + 3.0}]
@@ -283,48 +222,19 @@ foreach x [dict keys [dict get $spines vdd]] {
 }
 set cell_top [expr {$y + $rail}]
 
-# Spines
-dict for {net entries} $spines {
-    dict for {x entry} $entries {
-        lassign $entry width low high
-        if {$low > $high} continue
-        paint_box metal3 [expr {$x - $width / 2.0}] [expr {$low - 0.05}] [expr {$x + $width / 2.0}] [expr {$high + 0.05}]
-    }
-}
+# Paint the spines and contacts, then flatten
+flatten_block stage1
 
-foreach entry $cuts {
-    paint_box {*}$entry
-}
-
-# Flatten, then wells, which would clash with the pieces' own wells in a hierarchy
-flatten stage1
-load stage1
-
-# Deep n-well, with both islands cut out of its n-well
+# Deep n-well and its tap ring, with both islands cut out of its n-well
 set island_left [expr {-$island_half}]
 set island_right $island_half
-paint_box dnwell [expr {$island_left - 2.0}] [expr {$island_bottom - 2.0}] [expr {$island_right + 2.0}] [expr {$island_top + 2.0}]
-paint_box nwell [expr {$island_left - 2.4}] [expr {$island_bottom - 2.4}] [expr {$island_right + 2.4}] [expr {$island_top + 2.4}]
+deep_nwell $island_left $island_bottom $island_right $island_top
 set spine_left [expr {-$pair_half - $well_gap}]
 paint_box pwell $island_left $island_bottom $spine_left $island_top
 paint_box pwell $spine_left $island_bottom $pair_half $row1_top
 paint_box pwell $spine_left $row4_bottom $pair_half $island_top
 paint_box pwell [expr {-$spine_left}] $island_bottom $island_right $island_top
 paint_box pwell -$pair_half $row2_bottom [expr {-$spine_left}] $row3_top
-
-# N-well tap ring
-set r1 [expr {$island_left - 1.085}]
-set r2 [expr {$island_right + 0.915}]
-set s1 [expr {$island_bottom - 1.085}]
-set s2 [expr {$island_top + 0.915}]
-foreach {x1 y1 x2 y2} [list $r1 $s1 [expr {$r2 + 0.17}] [expr {$s1 + 0.17}] \
-        $r1 $s2 [expr {$r2 + 0.17}] [expr {$s2 + 0.17}] \
-        $r1 $s1 [expr {$r1 + 0.17}] [expr {$s2 + 0.17}] \
-        $r2 $s1 [expr {$r2 + 0.17}] [expr {$s2 + 0.17}]] {
-    paint_box nsubdiff $x1 $y1 $x2 $y2
-    paint_box locali $x1 $y1 $x2 $y2
-    paint_box nsubdiffcont [expr {min($x1 + 0.3, $x2)}] [expr {min($y1 + 0.3, $y2)}] [expr {max($x2 - 0.3, $x1)}] [expr {max($y2 - 0.3, $y1)}]
-}
 
 # One n-well over both bleed columns
 set bleed_half [expr {$bleed_width + $column_gap / 2.0}]

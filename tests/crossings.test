@@ -29,13 +29,15 @@ test crossings-config "a crossing's configuration holds the locked limits, the c
     list [regexp -line {^include = "signoff/gainstep.limits.toml"$} $text] \
         [regexp {\[\[corner\]\]\nname = "ss_hot_1v62_low"\nprocess = "ss"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"\n} $text] \
         [regexp -all {\[\[corner\]\]} $text] [regexp -all {\[\[cell\]\]} $text] \
-        [regexp {name = "stage1"\nschematic = "cells/stage1.spice"\nlayout = "build/layout/stage1.gds"\nparasitics = "c"\nextracted = "build/extracted/stage1_merged.spice"\n} $text] \
+        [lmap block {ladder stage1 stage2 buffer} {
+            regexp "name = \"$block\"\nschematic = \"cells/$block.spice\"\nlayout = \"build/layout/$block.gds\"\nparasitics = \"c\"\nextracted = \"build/extracted/${block}_merged.spice\"\n" $text
+        }] \
         [regexp -all -line {^name = "(?:ac31|spread31)"$} $text] [regexp -all {\[\[bench\]\]} $text] \
         [regexp -line {^cell = \["bias", "ladder", "stage1", "stage2", "buffer", "testmode", "offset_loop"\]$} $text] \
         [regexp {rows|hd3} $text]
 } -cleanup {
     removeDirectory crossings_config
-} -result {1 1 1 7 1 2 2 1 0}
+} -result {1 1 1 7 {1 1 1 1} 2 2 1 0}
 
 test crossings-config-valid "signoff accepts a crossing's configuration" -setup {
     set folder [makeDirectory crossings_valid]

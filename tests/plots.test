@@ -105,6 +105,10 @@ test plots-parameter-table "corners with other parameters fail" -body {
     parameter_table {tt {a 1 b 2} ss_hot {a 1}}
 } -returnCodes error -result "the model card of ss_hot has other parameters"
 
+test plots-extracted-cells "only the cells with their own extraction are named, in the order listed" -body {
+    extracted_cells "include = \"x.toml\"\n\n\[\[cell\]\]\nname = \"bias\"\nschematic = \"cells/bias.spice\"\n\n\[\[cell\]\]\nname = \"stage1\"\nlayout = \"a.gds\"\nextracted = \"b.spice\"\n\n\[\[cell\]\]\nname = \"stage2\"\nlayout = \"c.gds\"\n\n\[\[bench\]\]\nname = \"chain\"\nextracted = \"d.spice\"\n"
+} -result {stage1}
+
 test plots-inputs "inputs that changed since the run are named" -body {
     set folder [makeDirectory plots_inputs]
     foreach {name text} {a.txt alpha b.txt beta} {

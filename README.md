@@ -20,7 +20,7 @@ An output offset loop integrates the output difference and injects a correcting 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Each corner in the Where column is the one that the run's own table gives. Stage 1 is simulated from its extracted layout (capacitance only) and the other blocks, the offset loop among them, from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Each corner in the Where column is the one that the run's own table gives. The ladder, stage 1, stage 2 and the buffer are simulated from their extracted layouts (capacitance only), and the bias, the test mode and the offset loop from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
@@ -70,20 +70,34 @@ The corner crossings that the four corners do not reach (slow and cold, fast and
 
 doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
-## Stage 1 layout
+## Layout
 
-![Stage 1 layout](doc/stage1_layout.png)
+| Ladder | Stage 1 | Stage 2 | Buffer |
+|---|---|---|---|
+| ![Ladder layout](doc/ladder_layout.png) | ![Stage 1 layout](doc/stage1_layout.png) | ![Stage 2 layout](doc/stage2_layout.png) | ![Buffer layout](doc/buffer_layout.png) |
 
-Stage 1 with its degeneration switch array is drawn by layout/stage1.tcl from the kit's Magic device generators, 156 by 203 um (31,556 um2). The input pair is four rows of 80 fingers in the order A B B A, each side in its own p-well island, the two islands interleaved as combs in one deep n-well. The tails and bleeds are crossed row by row. The loads, the degeneration halves and the tail resistors form one row of 70 units with a dummy at each end, mirrored about the axis, and the three switches sit on the axis below it. signoff/stage1.toml checks the drawn cell alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, and the three stage-1 steps on the extracted netlist at the four corners.
+The signal path is drawn: the ladder, stage 1, stage 2 and the buffer, each by one Magic script in layout/ from the kit's device generators, with the placement procedures that the scripts share in layout/place.tcl. The chain benches of signoff/gainstep.toml simulate these four blocks from their extracted layouts (capacitance only, the fingers of each device merged by layout/merge.tcl), and the bias, the test mode and the offset loop from their schematics with estimated wire loads.
 
-| Corner | Stage-1 gain at fine1 = 000 | Steps 1, 2 and 3 |
-|---|---|---|
-| tt | 11.14 dB | 0.759, 0.771, 0.742 dB |
-| ss_cold | 11.08 dB | 0.752, 0.763, 0.734 dB |
-| ss_hot | 11.04 dB | 0.750, 0.761, 0.733 dB |
-| ff_cold | 11.18 dB | 0.764, 0.777, 0.747 dB |
+| Block | Script | Size | Area | Wiring capacitance | Matching |
+|---|---|---|---|---|---|
+| Ladder | layout/ladder.tcl | 80 x 134 um | 10,739 um2 | 1,170 fF | 22 units and 2 dummies in one array, each section's series pair beside its shunt, the n half the mirror of the p half. Each tap PMOS of taps 1 to 3 in its own n-well on its tap |
+| Stage 1 | layout/stage1.tcl | 156 x 203 um | 31,556 um2 | 3,828 fF | Pair in rows A B B A, each side in its own p-well island in one deep n-well. Tails and bleeds crossed row by row. 70 units and 2 dummies in one row, mirrored about the axis. The three switches on the axis |
+| Stage 2 | layout/stage2.tcl | 156 x 152 um | 23,710 um2 | 3,318 fF | As stage 1, with 60 units and 2 dummies, the fine2 switch on the axis and the 4 x 4 um MIM capacitor beside it |
+| Buffer | layout/buffer.tcl | 65 x 89 um | 5,789 um2 | 807 fF | Each follower in its own p-well island in one deep n-well, the sinks beside them, the outputs on 2 um metal3 |
 
-These figures come from `signoff run signoff/stage1.toml` on this revision (extracted layout, gain from the ladder output to the stage-1 output at 5 MHz).
+The ladder and the buffer are drawn as the macro places them, with the signal running west to east, p above and n below the axis, the pins (in_p, in_n, out_p, out_n) on the west and east edges, the control and bias inputs on the south edge and the vdd and vss rails on metal3 along the north and south edges. Stages 1 and 2 are drawn with their axis vertical, p to the west, so the macro turns both alike. Stage 2's inputs sit on the trunks where stage 1 has its outputs, and its rails line up with stage 1's.
+
+Each block has its own configuration (signoff/ladder.toml, stage1.toml, stage2.toml and buffer.toml), which checks it alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, and its locked row on the extracted netlist at the four corners, with the other blocks as schematics around it. The figures below come from `signoff run` of those configurations on this revision.
+
+| Corner | Ladder, coarse steps from the pins to the stage-1 gates | Stage 1, gain at fine1 = 000 and its three steps | Stage 2, fine2 step | Buffer, code-31 bandwidth of the whole circuit |
+|---|---|---|---|---|
+| tt | 6.023, 6.022, 6.021 dB | 11.14 dB, 0.759, 0.771, 0.742 dB | 3.041 dB | 162.7 MHz |
+| ss_cold | 6.024, 6.022, 6.020 dB | 11.08 dB, 0.752, 0.763, 0.734 dB | 3.018 dB | 146.9 MHz |
+| ss_hot | 6.023, 6.022, 6.021 dB | 11.03 dB, 0.750, 0.761, 0.733 dB | 2.996 dB | 140.7 MHz |
+| ff_cold | 6.022, 6.021, 6.021 dB | 11.18 dB, 0.764, 0.777, 0.747 dB | 3.058 dB | 191.5 MHz |
+| Limit | 6.02 ± 0.3 dB | steps 0.75 ± 0.3 dB | 3.0 ± 0.3 dB | at least 60 MHz |
+
+The steps are gains at 5 MHz. The buffer's bandwidth is that of the whole circuit at code 31 into 2 pF per side, with only the buffer extracted, so it is higher than the chain's figure in the results table, where all four blocks are extracted.
 
 ## Interface
 
@@ -125,7 +139,7 @@ You need the sky130A kit under PDK_ROOT, ngspice 45 with its Icarus co-simulatio
 On a fresh machine, from the root of the repository:
 
 ```
-make          # builds the register and stage 1, then runs the whole chain at tt, printing gain and phase per code
+make          # builds the register and the drawn blocks, then runs the whole chain at tt, printing gain and phase per code
 make check    # runs the tests, then signoff run on each configuration in signoff/
 ```
 
@@ -135,9 +149,9 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws stage 1 into build/layout/stage1.gds |
-| `make extracted` | Extracts stage 1 with `signoff extract` and merges its fingers into build/extracted/stage1_merged.spice, the netlist that the chain benches simulate |
-| `make picture` | Redraws doc/stage1_layout.png from the layout |
+| `make layout` | Draws the ladder, stage 1, stage 2 and the buffer into build/layout/BLOCK.gds (`make layout-ladder` draws one) |
+| `make extracted` | Extracts each drawn block with `signoff extract` and merges its fingers into build/extracted/BLOCK_merged.spice, the netlists that the chain benches simulate |
+| `make picture` | Redraws the layout pictures doc/BLOCK_layout.png |
 | `make crossings` | Runs the benches of the locked rows, and those of the project's rows hd3_codes, bw_codes, peaking_codes, pd_current, wake, wake_offset and pd_hold, at the corner crossings with the loop on and writes doc/crossings.md, outside CI |
 | `make model` | Compiles the Verilog-A model to build/models/gainstep.osdi |
 | `make flow` | Takes the gain register through the OpenROAD flow to a routed GDS in build/flow and prints its violations and slacks |
@@ -148,22 +162,25 @@ Other targets:
 
 | Configuration | Kind | What it signs off |
 |---|---|---|
-| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with stage 1 extracted, the model against the transistors, the register's testbenches and flow, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode and over the codes of a gain ramp, bandwidth and peaking over every code, the model's bandwidth, the offset loop and power-down) |
+| signoff/gainstep.toml | models | Every row of the specification on the whole circuit, with the ladder, stage 1, stage 2 and the buffer extracted, the model against the transistors, the register's testbenches and flow, and the project's own rows (nominal gain, step accuracy, mismatch runs of the steps and of test mode, HD3 over the input common mode and over the codes of a gain ramp, bandwidth and peaking over every code, the model's bandwidth, the offset loop and power-down) |
+| signoff/ladder.toml | analog | The drawn ladder alone: DRC, LVS, extraction and its three coarse steps |
 | signoff/stage1.toml | analog | The drawn stage 1 alone: DRC, LVS, extraction and its three fine steps |
+| signoff/stage2.toml | analog | The drawn stage 2 alone: DRC, LVS, extraction and its fine2 step |
+| signoff/buffer.toml | analog | The drawn buffer alone: DRC, LVS, extraction and the code-31 bandwidth of the whole circuit |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit per block (bias, ladder, stage 1, stage 2, buffer, test mode, offset loop), maintained by hand, and the top level gainstep.spice |
-| layout | The Magic script that draws stage 1, the finger merge of its extraction, and the picture script |
+| layout | The Magic scripts that draw the ladder, stage 1, stage 2 and the buffer, their shared placement procedures, the finger merge of the extractions, and the picture script |
 | logic | gain_register in SystemVerilog and its Icarus build for ngspice's d_cosim |
 | models | The Verilog-A behavioural model |
 | flow | The OpenROAD flow configuration and constraints of gain_register, and the script that runs it and reads its figures |
 | benches | ngspice testbenches, one per group of rows, their measurement scripts in Tcl, and the crossings runner |
 | signoff | The configurations, the locked limits and the pending list |
 | tests | Tests of the measurement scripts and the finger merge, their inputs, the register's testbenches and the planted faults |
-| doc | The datasheet and its plot generator, the TGC record, the design review table, the crossings table, the layout picture and one note per design failure met |
+| doc | The datasheet and its plot generator, the TGC record, the design review table, the crossings table, the layout pictures and one note per design failure met |
 
 The planted faults are patches that signoff applies to a copy of the project:
 
@@ -171,8 +188,9 @@ The planted faults are patches that signoff applies to a copy of the project:
 |---|---|---|
 | startup_open | The start-up injector drains into its own gate net | startup row |
 | replica_open | The replica amplifier output is cut from the bleed gates | startup row |
-| tap1_crossed | The tap-1 transmission gates drive the opposite stage-1 gates | function row, through the chain's phase condition |
+| tap1_crossed | The tap-1 transmission gates drive the opposite stage-1 gates in the ladder's schematic only | function row, which gets no value because the extracted ladder no longer matches the schematic |
 | stage1_switch_gates | The gates of the fine1_0 and fine1_1 switches are exchanged in the layout script | LVS of the drawn stage 1 |
+| ladder_tap_gates | The gates of the tap-1 and tap-2 switches are exchanged on the p side of the ladder's layout script | LVS of the drawn ladder |
 | fine_controls_swapped | fine2 and fine1_2 are exchanged at the top level, every block intact | model_gain row, since the block gains no longer add up to the chain's |
 | fine1_order | The fine1 thermometer is written in reverse bit order in the register | logic_bench row |
 | loop_inject_gate | The offset loop's run gate takes pd twice and leaves out test_inject, so the loop keeps integrating against the reset switches while the tester injects | testmode row, at ss_cold, where the reset switches are weakest |
