@@ -74,8 +74,9 @@ extracted-%: layout-%
 	signoff extract signoff/$*.toml $*
 	tclsh layout/merge.tcl build/extracted/$*.spice build/extracted/$*_merged.spice
 
-# Redraw the layout pictures in doc/
-picture: layout
+# Redraw the layout pictures in doc/ from the GDS in build/layout, which the last
+# sign-off run simulated, so that `make plots` keeps that run's inputs
+picture:
 	for block in $(DRAWN); do \
 		klayout -zz -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png -rd scale=4 -r layout/render.py || exit 1; \
 	done
