@@ -33,40 +33,40 @@ Every figure below comes from `signoff run signoff/gainstep.toml` on this revisi
 | Steps and reversals over 10 mismatch samples | 31 and 0 | 31 and 0 | tt |
 | Code 0 and code 31 gain, distance from -9.25 and +14 dB | at most 0.3 dB | 0.21 dB | tt |
 | Code 31 gain, distance from its tt value | at most 1.0 dB | 0.31 dB | ss_hot_low |
-| -3 dB bandwidth, code 31 | at least 60 MHz | 101.9 MHz | ss_hot |
-| Lowest -3 dB bandwidth over all 32 codes | at least 60 MHz | 74.1 MHz (code 7) | ss_hot |
-| Largest peaking above the 5 MHz gain over all 32 codes | at most 0.5 dB | 0.36 dB (code 24) | ss_hot_low |
+| -3 dB bandwidth, code 31 | at least 60 MHz | 98.1 MHz | ss_hot |
+| Lowest -3 dB bandwidth over all 32 codes | at least 60 MHz | 73.9 MHz (code 15) | ss_hot |
+| Largest peaking above the 5 MHz gain over all 32 codes | at most 0.5 dB | 0.036 dB (code 15) | ss_cold |
 | HD3 at 0.5 Vpp out, 5 MHz, code 31 | at most -45 dBc | -56.7 dBc | ss_hot_low |
-| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -55.4 dBc | ss_hot_low, 1.0 V |
-| HD3 as above over codes 0 to 7, 8, 16 and 24, input common mode 1.0, 1.1 and 1.2 V | at most -45 dBc | -55.3 dBc (code 5) | ss_hot_low, 1.0 V |
+| HD3 as above, input common mode 1.0 and 1.2 V | at most -45 dBc | -55.5 dBc | ss_hot_low, 1.0 V |
+| HD3 as above over codes 0 to 7, 8, 16 and 24, input common mode 1.0, 1.1 and 1.2 V | at most -45 dBc | -54.7 dBc (code 24) | ss_hot_low, 1.2 V |
 | Input-referred noise at 5 MHz, code 31 | at most 9 nV/rtHz | 8.04 nV/rtHz | ss_hot |
 | Supply power at 1.8 V | at most 12 mW | 7.72 mW | tt |
 | Test-mode gain against normal gain, 32 codes | at most 0.3 dB | 0.068 dB | ff_cold |
-| The same over 10 mismatch samples | at most 0.3 dB | 0.143 dB | tt |
-| Input-referred offset with the loop off, sigma of 30 samples (stretch) | at most 2 mV | 1.70 mV | tt |
-| Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 4.99 us | ss_cold, -40 C |
-| Replica loop phase margin | at least 60 deg | 86.7 deg | ss_hot |
+| The same over 10 mismatch samples | at most 0.3 dB | 0.109 dB | tt |
+| Input-referred offset with the loop off, sigma of 30 samples (stretch) | at most 2 mV | 1.54 mV | tt |
+| Bias and stage settling from zero supply, -40 and 125 C | at most 10 us | 5.07 us | ss_cold, -40 C |
+| Replica loop phase margin | at least 60 deg | 87.1 deg | ss_hot |
 | Offset-loop corner, lowest and highest over codes 0, 3, 4 and 31 | 10 to 100 kHz | 19.7 and 53.4 kHz | ss_cold, ff_cold |
-| 1 MHz gain, loop on against loop off, codes 0, 3, 4 and 31 | at most 0.05 dB | 0.038 dB | ss_cold |
-| Corrected output offset, sigma of 30 samples, codes 0 and 31 | at most 1 mV | 0.49 and 0.45 mV | ss_hot |
+| 1 MHz gain, loop on against loop off, codes 0, 3, 4 and 31 | at most 0.05 dB | 0.039 dB | ff_cold |
+| Corrected output offset, sigma of 30 samples, codes 0 and 31 | at most 1 mV | 0.45 and 0.45 mV | ss_hot |
 | Settled output offset, 5.9 mV at the pins, code 27 | at most 1 mV | 0.63 mV | ss_hot_low |
 | From oc_en rising to within 1 mV, same input | at most 100 us | 39.8 us | ss_cold |
 | Stage-1 common mode, loop on against off | at most 5 mV | 0.014 mV | ss_hot_low |
 | Offset-loop phase margin, fine2 = 0 and 1 | at least 60 deg | 90.2 deg | ss_cold |
 | Offset-loop gain at 10 Hz, fine2 = 0 | at least 15 dB | 30.6 dB | ss_hot_low |
-| Recovery within 2 mV after 2 us at ten times full scale, burst and one-polarity pulse | at most 10 us | 0.016 us | ss_hot |
-| Supply current with pd high | at most 42 uA | 0.15 uA | ss_hot |
+| Recovery within 2 mV after 2 us at ten times full scale, burst and one-polarity pulse | at most 10 us | 0.017 us | tt |
+| Supply current with pd high | at most 42 uA | 0.14 uA | ss_hot_low |
 | Wake-up, code-31 gain within 0.1 dB and output common mode within 10 mV | at most 10 us | 4.2 us | ss_cold |
-| Wake-up, output offset within 1 mV, 5.9 mV at the pins | at most 20 us | 10.2 us | ss_hot |
-| The same after 30 ms of power-down, code 27, judged at ss_hot and ss_hot_low | at most 20 us | 3.5 us | ss_hot_low |
-| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.020 dB | ff_cold |
-| Verilog-A model -3 dB bandwidth against the transistors, worst of 32 codes | at most 20% | 0.22% | ss_hot_low |
+| Wake-up, output offset within 1 mV, 5.9 mV at the pins | at most 20 us | 10.4 us | ss_hot |
+| The same after 30 ms of power-down, code 27, judged at ss_hot and ss_hot_low | at most 20 us | 3.2 us | ss_hot_low |
+| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 dB | 0.021 dB | ff_cold |
+| Verilog-A model -3 dB bandwidth against the transistors, worst of 32 codes | at most 20% | 0.21% | ss_hot_low |
 | Gain register testbench failures (Icarus, and the register driving the model in ngspice) | 0 | 0 | |
 | Register outputs unknown in reset (Icarus) | 0 | 0 | |
 | Routing, DRC and antenna violations of the routed register | 0 | 0 | |
 | Worst setup and hold slack of the register, 80 MHz, slow and fast libraries, 5% derate | at least 0 ns | 5.208 and 0.157 ns | slow, fast |
 
-The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 and 1.98 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision (schematics with stage 1 extracted), also runs the project's rows hd3_codes, bw_codes, peaking_codes, the power-down rows and pd_hold. HD3 over the codes is -53.5 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.1 MHz (ff, 125 C, 1.62 V, high resistors), the power-down current 0.90 uA at most (ff, 125 C, 1.98 V) and pd_hold 17.1 us at most (ff, 125 C, 1.62 V, high resistors). Three rows are missed, none of them a gate. The stretch row of the open offset gives 2.02 and 2.09 mV sigma over its 30 samples at ff, 125 C, 1.98 V with high and low resistors, and 100 samples give 1.69 mV at the first (signoff sim on the circuit before this revision's power-down repairs, which moved none of the stage devices). The supply power of 12.5 mW at ff, 125 C, 1.98 V with low resistors is judged there against the 12 mW that the specification states at 1.8 V, and the same corner at 1.8 V gives 11.1 mW (signoff sim of the power bench with the supply moved). The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
+The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 and 1.98 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision (the ladder, both stages and the buffer extracted), also runs the project's rows hd3_codes, bw_codes, peaking_codes, the power-down rows and pd_hold. HD3 over the codes is -53.7 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.6 MHz (ff, 125 C, 1.62 V, high resistors), the power-down current 0.89 uA at most (ff, 125 C, 1.98 V, high resistors) and pd_hold 17.3 us at most (ff, 125 C, 1.62 V, high resistors). One row is missed, and it is no gate. The supply power of 12.5 mW at ff, 125 C, 1.98 V with low resistors is judged there against the 12 mW that the specification states at 1.8 V, and the same corner at 1.8 V gives 11.1 mW (signoff sim of the power bench with the supply moved, on the circuit before the signal path was drawn). The stretch row of the open offset is met at every crossing, 1.78 mV sigma over its 30 samples at worst (ff, 125 C, 1.98 V, low resistors). The previous run, on schematics with stage 1 extracted, gave 2.09 mV there. No device of the stages changed in between, so the drop is most likely a new draw of the fixed-seed samples over the extracted netlists, and no run has checked that. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
 
 doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
@@ -151,7 +151,7 @@ Other targets:
 |---|---|
 | `make layout` | Draws the ladder, stage 1, stage 2 and the buffer into build/layout/BLOCK.gds (`make layout-ladder` draws one) |
 | `make extracted` | Extracts each drawn block with `signoff extract` and merges its fingers into build/extracted/BLOCK_merged.spice, the netlists that the chain benches simulate |
-| `make picture` | Redraws the layout pictures doc/BLOCK_layout.png |
+| `make picture` | Redraws the layout pictures doc/BLOCK_layout.png from the GDS in build/layout |
 | `make crossings` | Runs the benches of the locked rows, and those of the project's rows hd3_codes, bw_codes, peaking_codes, pd_current, wake, wake_offset and pd_hold, at the corner crossings with the loop on and writes doc/crossings.md, outside CI |
 | `make model` | Compiles the Verilog-A model to build/models/gainstep.osdi |
 | `make flow` | Takes the gain register through the OpenROAD flow to a routed GDS in build/flow and prints its violations and slacks |
@@ -188,7 +188,7 @@ The planted faults are patches that signoff applies to a copy of the project:
 |---|---|---|
 | startup_open | The start-up injector drains into its own gate net | startup row |
 | replica_open | The replica amplifier output is cut from the bleed gates | startup row |
-| tap1_crossed | The tap-1 transmission gates drive the opposite stage-1 gates in the ladder's schematic only | function row, which gets no value because the extracted ladder no longer matches the schematic |
+| tap1_crossed | The tap-1 transmission gates drive the opposite stage-1 gates, in the ladder's schematic and layout script alike, so the drawn ladder still matches | function_typical row at tt, through the chain's phase condition on the extracted ladder |
 | stage1_switch_gates | The gates of the fine1_0 and fine1_1 switches are exchanged in the layout script | LVS of the drawn stage 1 |
 | ladder_tap_gates | The gates of the tap-1 and tap-2 switches are exchanged on the p side of the ladder's layout script | LVS of the drawn ladder |
 | fine_controls_swapped | fine2 and fine1_2 are exchanged at the top level, every block intact | model_gain row, since the block gains no longer add up to the chain's |

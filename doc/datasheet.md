@@ -126,79 +126,79 @@ In a gain ramp the loop first cancels stage 2's own offset through the stage-2 g
 | oc_en rises | The loop finds the correction within the settling figure above |
 | oc_en falls, or test_inject rises | The correction is cleared within 2 us (1.9 us at ss_cold, hand-run transient on the schematic of the revision before the power-down repairs; reset now takes armed in place of run, with the same reset switches, and was not run again) |
 | pd rises | Every current stops and the correction is held |
-| pd falls | The core restarts through its start-up branch, the gain and output common mode are back within 4.2 us, the output offset within 10.2 us after a short power-down and 3.5 us after 30 ms of it (signoff run, ss_hot and ss_hot_low) |
+| pd falls | The core restarts through its start-up branch, the gain and output common mode are back within 4.2 us, the output offset within 10.4 us after a short power-down and 3.2 us after 30 ms of it (signoff run, ss_hot and ss_hot_low) |
 
 ### Power-down
 
-With pd high the supply current is leakage only: 0.05 uA at tt and 0.15 uA at 125 C over the five corners, and at most 0.90 uA (ff, 125 C, 1.98 V) at the corner crossings (doc/crossings.md), against a limit of 42 uA. Each figure is the mean over the last microsecond of power-down. At 5 ns steps a simulated supply current can alternate by microamperes from one point to the next around that mean (about 2.8 uA at ss_cold in the design review's run), the trapezoidal ringing of the clamped nodes, so read a simulated trace as its mean. Both outputs are pulled to vdd by small PMOS switches and stay within a millivolt of each other. Power-down operating points at every corner found no junction forward biased, on the circuit before the hold repair described next. loop_ref, nbias and the tail lines rest at vss, and pbias and the bleed gates at vdd.
+With pd high the supply current is leakage only: 0.05 uA at tt and 0.14 uA at 125 C over the five corners, and at most 0.89 uA (ff, 125 C, 1.98 V) at the corner crossings (doc/crossings.md), against a limit of 42 uA. Each figure is the mean over the last microsecond of power-down. At 5 ns steps a simulated supply current can alternate by microamperes from one point to the next around that mean (about 2.8 uA at ss_cold in the design review's run), the trapezoidal ringing of the clamped nodes, so read a simulated trace as its mean. Both outputs are pulled to vdd by small PMOS switches and stay within a millivolt of each other. Power-down operating points at every corner found no junction forward biased, on the circuit before the hold repair described next. loop_ref, nbias and the tail lines rest at vss, and pbias and the bleed gates at vdd.
 
 The integrating capacitors hold the loop's correction. While pd is high, transmission gates part the integrator pair from them and small NMOS pull the pair's drains to vss, so that only the junctions and off currents of small switches reach the held nodes. At 125 C the held difference droops by about 1% in 30 ms, and its common mode falls from 0.9 V to about 0.6 V. After the wake-up the loop resumes from the held correction. The table gives the time from pd falling until the output offset stays within 1 mV of its value before power-down, with 5.9 mV at the pins, so that the loop holds nearly its full range.
 
 | Power-down | Code | ss_hot | ss_hot_low | Source |
 |---|---|---|---|---|
-| 5 us | 31 | 10.2 us | 8.8 us | powerdown bench, signoff run |
-| 30 ms | 27 | 2.4 us | 3.5 us | pd_hold bench, signoff run |
+| 5 us | 31 | 10.4 us | 8.8 us | powerdown bench, signoff run |
+| 30 ms | 27 | 2.4 us | 3.2 us | pd_hold bench, signoff run |
 | 50 ms | 27 | 9.9 us | 10.0 us | pd_hold deck, hand run |
 | 70 ms | 27 | 16.5 us | 13.0 us | pd_hold deck, hand run |
 | 100 ms | 27 | 21.6 us | 13.4 us | pd_hold deck, hand run |
 
-The correction is therefore held for 70 ms of power-down at 125 C within the 20 us of the wake-up row. At -40 C the pd_hold bench gives 0.8 to 1.2 us after 30 ms (doc/crossings.md). Beyond 70 ms at 125 C the falling common mode slows the wake-up, and in a run of 300 ms on a first cut of this circuit the held difference was nearly gone, so the loop acquired the correction again as after oc_en rises. The restart itself costs the held correction part of its value: the integrator resumes about 0.5 us after pd falls, while the stage outputs are still settling, and can lose up to a fifth of the held difference before it takes it back. The gain and the output common mode are back within 4.2 us at every corner.
+The hand runs of the 50 to 100 ms rows were made on the circuit before the signal path was drawn, with stage 1 alone extracted. The correction is therefore held for 70 ms of power-down at 125 C within the 20 us of the wake-up row. At -40 C the pd_hold bench gives 0.8 to 1.2 us after 30 ms (doc/crossings.md). Beyond 70 ms at 125 C the falling common mode slows the wake-up, and in a run of 300 ms on a first cut of this circuit the held difference was nearly gone, so the loop acquired the correction again as after oc_en rises. The restart itself costs the held correction part of its value: the integrator resumes about 0.5 us after pd falls, while the stage outputs are still settling, and can lose up to a fifth of the held difference before it takes it back. The gain and the output common mode are back within 4.2 us at every corner.
 
 ## Results
 
 The table comes from a sign-off run in normal mode (oc_en high, pd low, unless a row says otherwise) over five corners: tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). Min, Typ and Max are the least, the tt and the greatest figure over the corners, or over the mismatch samples where a row has them. The ladder, stage 1, stage 2 and the buffer are simulated from their extracted layouts (capacitance only), and the bias, the test mode and the offset loop from their schematics with estimated wire loads. The Source column names the extracted blocks.
 
 <!-- results: begin -->
-Generated by `make plots` (doc/plots.tcl) from `signoff run signoff/gainstep.toml` on revision 2439716 with uncommitted changes.
+Generated by `make plots` (doc/plots.tcl) from `signoff run signoff/gainstep.toml` on revision ceab631 with uncommitted changes.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Where the worst is | Source |
 |---|---|---|---|---|---|---|---|
-| Steps of 0.75 +- 0.3 dB, whole circuit, typical corner | at least 31 | 31 | 31 | 31 | steps | tt | transistors, stage 1 extracted |
-| Steps of 0.75 +- 0.3 dB, whole circuit, every corner | at least 31 | 31 | 31 | 31 | steps | tt | transistors, stage 1 extracted |
-| Gain span, code 0 to 31, 5 MHz | at least 21 | 23.24 | 23.38 | 23.42 | dB | ss_hot_low | transistors, stage 1 extracted |
-| Smallest gain step, 5 MHz | at least 0.45 | 0.6656 | 0.7023 | 0.7333 | dB | ff_cold | transistors, stage 1 extracted |
-| Largest gain step, 5 MHz | at most 1.05 | 0.7754 | 0.7777 | 0.8472 | dB | ss_hot_low | transistors, stage 1 extracted |
-| Gain steps that go down | at most 0 | 0 | 0 | 0 | steps | tt | transistors, stage 1 extracted |
-| Code 31 gain, distance from its typical-corner value | at most 1 | 0 | 0 | 0.307 | dB | ss_hot_low | transistors, stage 1 extracted |
-| -3 dB bandwidth, code 31 | at least 60 | 101.9 | 118.9 | 151.4 | MHz | ss_hot | transistors, stage 1 extracted |
-| HD3 at 0.5 Vpp differential output, 5 MHz, code 31 | at most -45 | -64.01 | -62.96 | -56.7 | dBc | ss_hot_low | transistors, stage 1 extracted |
-| Input-referred noise at 5 MHz, code 31, ladder included | at most 9 | 4.993 | 6.261 | 8.042 | nV/rtHz | ss_hot | transistors, stage 1 extracted |
-| Supply power at 1.8 V | at most 12 | 7.723 | 7.722 | 7.723 | mW | tt | transistors, stage 1 extracted |
-| Test-mode DC gain against normal-mode gain at 1 MHz, worst of 32 codes | at most 0.3 | 0.0182 | 0.0593 | 0.0675 | dB | ff_cold | transistors, stage 1 extracted |
-| Input-referred offset, sigma of fixed-seed mismatch samples | at most 2 | 1.697 |  | 1.697 | mV | tt, sigma of 30 samples | transistors, stage 1 extracted |
-| Bias settled after the supply ramp, at -40 and 125 C | at most 10 | 2.456 |  | 4.989 | us | ss_cold temp=-40 | transistors, stage 1 extracted |
-| Phase margin of the load replica loop | at least 60 | 86.73 | 87.36 | 88.28 | deg | ss_hot | transistors, stage 1 extracted |
-| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 | 0.0183 | 0.0187 | 0.0206 | dB | ff_cold | model against transistors |
+| Steps of 0.75 +- 0.3 dB, whole circuit, typical corner | at least 31 | 31 | 31 | 31 | steps | tt | transistors, ladder, stage1, stage2, buffer extracted |
+| Steps of 0.75 +- 0.3 dB, whole circuit, every corner | at least 31 | 31 | 31 | 31 | steps | tt | transistors, ladder, stage1, stage2, buffer extracted |
+| Gain span, code 0 to 31, 5 MHz | at least 21 | 23.24 | 23.38 | 23.42 | dB | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| Smallest gain step, 5 MHz | at least 0.45 | 0.6656 | 0.702 | 0.7332 | dB | ff_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Largest gain step, 5 MHz | at most 1.05 | 0.776 | 0.7778 | 0.847 | dB | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| Gain steps that go down | at most 0 | 0 | 0 | 0 | steps | tt | transistors, ladder, stage1, stage2, buffer extracted |
+| Code 31 gain, distance from its typical-corner value | at most 1 | 0 | 0 | 0.308 | dB | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| -3 dB bandwidth, code 31 | at least 60 | 98.08 | 112 | 135.2 | MHz | ss_hot | transistors, ladder, stage1, stage2, buffer extracted |
+| HD3 at 0.5 Vpp differential output, 5 MHz, code 31 | at most -45 | -64.04 | -63.01 | -56.75 | dBc | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| Input-referred noise at 5 MHz, code 31, ladder included | at most 9 | 4.994 | 6.262 | 8.042 | nV/rtHz | ss_hot | transistors, ladder, stage1, stage2, buffer extracted |
+| Supply power at 1.8 V | at most 12 | 7.723 | 7.722 | 7.723 | mW | tt | transistors, ladder, stage1, stage2, buffer extracted |
+| Test-mode DC gain against normal-mode gain at 1 MHz, worst of 32 codes | at most 0.3 | 0.0183 | 0.0595 | 0.0678 | dB | ff_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Input-referred offset, sigma of fixed-seed mismatch samples | at most 2 | 1.545 |  | 1.545 | mV | tt, sigma of 30 samples | transistors, ladder, stage1, stage2, buffer extracted |
+| Bias settled after the supply ramp, at -40 and 125 C | at most 10 | 2.5 |  | 5.07 | us | ss_cold temp=-40 | transistors, ladder, stage1, stage2, buffer extracted |
+| Phase margin of the load replica loop | at least 60 | 87.07 | 87.6 | 88.42 | deg | ss_hot | transistors, ladder, stage1, stage2, buffer extracted |
+| Verilog-A model gain against the transistors, worst of 32 codes | at most 0.3 | 0.019 | 0.0191 | 0.0212 | dB | ff_cold | model against transistors |
 | Self-checking testbench failures | at most 0 | 0 | 0 | 0 | checks | tt | RTL in Icarus, model in ngspice |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 | outputs | tt | RTL in Icarus |
 | Routing, DRC and antenna violations after the OpenROAD flow | at most 0 | 0 | 0 | 0 | violations | tt | routed register |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 5.208 | 5.208 | 5.208 | ns | tt | routed register |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.157 | 0.157 | 0.157 | ns | tt | routed register |
-| Distance of the code 0 and code 31 gains from their nominal values | at most 0.3 | 0.2121 | 0.2121 | 0.2121 | dB | tt | transistors, stage 1 extracted |
-| Largest distance of a gain step from 0.75 dB, 5 MHz | at most 0.15 | 0.0254 | 0.0477 | 0.0972 | dB | ss_hot_low | transistors, stage 1 extracted |
-| Steps of 0.75 +- 0.3 dB, whole circuit, fixed-seed mismatch samples | at least 31 | 31 |  | 31 | steps | tt sample 1 | transistors, stage 1 extracted |
-| Gain steps that go down, fixed-seed mismatch samples | at most 0 | 0 |  | 0 | steps | tt sample 1 | transistors, stage 1 extracted |
-| Test-mode DC gain against normal-mode gain at 1 MHz, worst of 32 codes, fixed-seed mismatch samples | at most 0.3 | 0.0308 |  | 0.1429 | dB | tt sample 7 | transistors, stage 1 extracted |
-| HD3 at 0.5 Vpp differential output, 5 MHz, code 31, input common mode 1.0 and 1.2 V | at most -45 | -63.95 |  | -55.38 | dBc | ss_hot_low vcm=1.0 | transistors, stage 1 extracted |
-| Lowest -3 dB bandwidth over all 32 codes | at least 60 | 74.14 | 85.77 | 104.5 | MHz | ss_hot | transistors, stage 1 extracted |
-| Largest peaking above the 5 MHz gain over all 32 codes | at most 0.5 | 0.01282 | 0.01868 | 0.3556 | dB | ss_hot_low | transistors, stage 1 extracted |
-| Verilog-A model -3 dB bandwidth against the transistors, largest distance over 32 codes | at most 20 | 0.176 | 0.196 | 0.222 | % | ss_hot_low | model against transistors |
-| Worst HD3 at 0.5 Vpp differential output and 5 MHz over codes 0 to 7, 8, 16 and 24, input common mode 1.0, 1.1 and 1.2 V | at most -45 | -61.17 |  | -55.26 | dBc | ss_hot_low vcm=1.0 | transistors, stage 1 extracted |
-| Lowest high-pass corner of the offset loop over codes 0, 3, 4 and 31, inputs at common mode | at least 10 | 19.74 | 28.79 | 37.44 | kHz | ss_cold | transistors, stage 1 extracted |
-| Highest high-pass corner of the offset loop over codes 0, 3, 4 and 31, inputs at common mode | at most 100 | 28.1 | 41.01 | 53.43 | kHz | ff_cold | transistors, stage 1 extracted |
-| Largest change of the 1 MHz gain between loop on and loop off over codes 0, 3, 4 and 31 | at most 0.05 | 0.0267 | 0.0303 | 0.0384 | dB | ss_cold | transistors, stage 1 extracted |
-| Sigma of the corrected output offset at code 0, inputs at common mode, fixed-seed mismatch samples | at most 1 | 0.4888 |  | 0.4888 | mV | ss_hot, sigma of 30 samples | transistors, stage 1 extracted |
-| Sigma of the corrected output offset at code 31, inputs at common mode, fixed-seed mismatch samples | at most 1 | 0.4475 |  | 0.4475 | mV | ss_hot, sigma of 30 samples | transistors, stage 1 extracted |
-| Output offset with the loop settled, 5.9 mV DC at the pins, code 27 | at most 1 | 0.2509 | 0.4343 | 0.6296 | mV | ss_hot_low | transistors, stage 1 extracted |
-| From oc_en rising until the output offset stays within 1 mV of its settled value, 5.9 mV DC at the pins, code 27 | at most 100 | 14.82 | 20.93 | 39.78 | us | ss_cold | transistors, stage 1 extracted |
-| Stage-1 output common mode, loop on against loop off, 5.9 mV DC at the pins, code 27 | at most 5 | 0.0009 | 0.0023 | 0.0137 | mV | ss_hot_low | transistors, stage 1 extracted |
-| Phase margin of the offset loop, worse of fine2 = 0 (code 27) and fine2 = 1 (code 31) | at least 60 | 90.19 | 90.52 | 90.93 | deg | ss_cold | transistors, stage 1 extracted |
-| Offset-loop gain at 10 Hz, fine2 = 0 (code 27) | at least 15 | 30.57 | 34.8 | 39.6 | dB | ss_hot_low | transistors, stage 1 extracted |
-| From the end of 2 us at ten times the code-31 full-scale input until the output offset stays within 2 mV of its value before, worse of a 5 MHz burst and a positive pulse | at most 10 | 0.01079 | 0.01335 | 0.01649 | us | ss_hot | transistors, stage 1 extracted |
-| Supply current with pd high, mean of the last microsecond of power-down | at most 42 | 0.03986 | 0.05131 | 0.1489 | uA | ss_hot | transistors, stage 1 extracted |
-| From pd falling until the code-31 gain at 5 MHz stays within 0.1 dB and the output common mode within 10 mV of their values before pd rose | at most 10 | 2 | 2.8 | 4.2 | us | ss_cold | transistors, stage 1 extracted |
-| From pd falling until the output offset stays within 1 mV of its value before pd rose, 5.9 mV DC at the pins, code 31 | at most 20 | 0.8 | 0.8 | 10.2 | us | ss_hot | transistors, stage 1 extracted |
-| After 30 ms of power-down, from pd falling until the output offset stays within 1 mV of its value before pd rose, 5.9 mV DC at the pins, code 27 | at most 20 | 2.382 |  | 3.461 | us | ss_hot_low | transistors, stage 1 extracted |
+| Distance of the code 0 and code 31 gains from their nominal values | at most 0.3 | 0.211 | 0.211 | 0.211 | dB | tt | transistors, ladder, stage1, stage2, buffer extracted |
+| Largest distance of a gain step from 0.75 dB, 5 MHz | at most 0.15 | 0.026 | 0.048 | 0.097 | dB | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| Steps of 0.75 +- 0.3 dB, whole circuit, fixed-seed mismatch samples | at least 31 | 31 |  | 31 | steps | tt sample 1 | transistors, ladder, stage1, stage2, buffer extracted |
+| Gain steps that go down, fixed-seed mismatch samples | at most 0 | 0 |  | 0 | steps | tt sample 1 | transistors, ladder, stage1, stage2, buffer extracted |
+| Test-mode DC gain against normal-mode gain at 1 MHz, worst of 32 codes, fixed-seed mismatch samples | at most 0.3 | 0.0089 |  | 0.1089 | dB | tt sample 6 | transistors, ladder, stage1, stage2, buffer extracted |
+| HD3 at 0.5 Vpp differential output, 5 MHz, code 31, input common mode 1.0 and 1.2 V | at most -45 | -64 |  | -55.45 | dBc | ss_hot_low vcm=1.0 | transistors, ladder, stage1, stage2, buffer extracted |
+| Lowest -3 dB bandwidth over all 32 codes | at least 60 | 73.93 | 83.38 | 98.81 | MHz | ss_hot | transistors, ladder, stage1, stage2, buffer extracted |
+| Largest peaking above the 5 MHz gain over all 32 codes | at most 0.5 | 0.01382 | 0.01981 | 0.0359 | dB | ss_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Verilog-A model -3 dB bandwidth against the transistors, largest distance over 32 codes | at most 20 | 0.174 | 0.188 | 0.214 | % | ss_hot_low | model against transistors |
+| Worst HD3 at 0.5 Vpp differential output and 5 MHz over codes 0 to 7, 8, 16 and 24, input common mode 1.0, 1.1 and 1.2 V | at most -45 | -61.13 |  | -54.71 | dBc | ss_hot_low vcm=1.2 | transistors, ladder, stage1, stage2, buffer extracted |
+| Lowest high-pass corner of the offset loop over codes 0, 3, 4 and 31, inputs at common mode | at least 10 | 19.74 | 28.79 | 37.45 | kHz | ss_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Highest high-pass corner of the offset loop over codes 0, 3, 4 and 31, inputs at common mode | at most 100 | 28.1 | 41.01 | 53.43 | kHz | ff_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Largest change of the 1 MHz gain between loop on and loop off over codes 0, 3, 4 and 31 | at most 0.05 | 0.0268 | 0.0305 | 0.0387 | dB | ff_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Sigma of the corrected output offset at code 0, inputs at common mode, fixed-seed mismatch samples | at most 1 | 0.4489 |  | 0.4489 | mV | ss_hot, sigma of 30 samples | transistors, ladder, stage1, stage2, buffer extracted |
+| Sigma of the corrected output offset at code 31, inputs at common mode, fixed-seed mismatch samples | at most 1 | 0.4534 |  | 0.4534 | mV | ss_hot, sigma of 30 samples | transistors, ladder, stage1, stage2, buffer extracted |
+| Output offset with the loop settled, 5.9 mV DC at the pins, code 27 | at most 1 | 0.2509 | 0.4343 | 0.6296 | mV | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| From oc_en rising until the output offset stays within 1 mV of its settled value, 5.9 mV DC at the pins, code 27 | at most 100 | 14.82 | 20.93 | 39.78 | us | ss_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Stage-1 output common mode, loop on against loop off, 5.9 mV DC at the pins, code 27 | at most 5 | 0.0012 | 0.0023 | 0.0137 | mV | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| Phase margin of the offset loop, worse of fine2 = 0 (code 27) and fine2 = 1 (code 31) | at least 60 | 90.19 | 90.51 | 90.92 | deg | ss_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| Offset-loop gain at 10 Hz, fine2 = 0 (code 27) | at least 15 | 30.57 | 34.8 | 39.6 | dB | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| From the end of 2 us at ten times the code-31 full-scale input until the output offset stays within 2 mV of its value before, worse of a 5 MHz burst and a positive pulse | at most 10 | 0.01109 | 0.01724 | 0.01724 | us | tt | transistors, ladder, stage1, stage2, buffer extracted |
+| Supply current with pd high, mean of the last microsecond of power-down | at most 42 | 0.04191 | 0.0534 | 0.1421 | uA | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
+| From pd falling until the code-31 gain at 5 MHz stays within 0.1 dB and the output common mode within 10 mV of their values before pd rose | at most 10 | 2 | 2.8 | 4.2 | us | ss_cold | transistors, ladder, stage1, stage2, buffer extracted |
+| From pd falling until the output offset stays within 1 mV of its value before pd rose, 5.9 mV DC at the pins, code 31 | at most 20 | 0.8 | 0.8 | 10.4 | us | ss_hot | transistors, ladder, stage1, stage2, buffer extracted |
+| After 30 ms of power-down, from pd falling until the output offset stays within 1 mV of its value before pd rose, 5.9 mV DC at the pins, code 27 | at most 20 | 2.423 |  | 3.176 | us | ss_hot_low | transistors, ladder, stage1, stage2, buffer extracted |
 <!-- results: end -->
 
 ## Curves
@@ -219,7 +219,7 @@ A time-gain ramp holds the low codes while the echoes are largest, so HD3 is als
 
 ![HD3 against code](plots/hd3_code.png)
 
-The -3 dB frequency depends on the code. The fine2 = 1 codes behind taps 1 to 3 are the slowest, and the fine2 = 0 codes behind tap 0 the fastest, where a small peaking (0.36 dB at most, code 24 at ss_hot_low) remains.
+The -3 dB frequency depends on the code. The fine2 = 1 codes behind taps 1 to 3 are the slowest, and the fine2 = 0 codes behind tap 0 the fastest. No code peaks by more than 0.04 dB.
 
 ![Bandwidth against code](plots/bw_code.png)
 
@@ -283,59 +283,59 @@ Model parameters at each corner from the model bench of the same run, generated 
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|
-| ladder_db0 | -0.00013187 | -0.00031739 | -0.00014163 | -0.00010559 | -8.7973e-05 |
-| ladder_db1 | -6.0234 | -6.0247 | -6.0244 | -6.0226 | -6.0227 |
-| ladder_db2 | -12.045 | -12.047 | -12.047 | -12.044 | -12.044 |
-| ladder_db3 | -18.066 | -18.068 | -18.068 | -18.065 | -18.065 |
-| stage1_db0 | 11.139 | 11.09 | 11.035 | 11.181 | 10.962 |
-| stage1_db1 | 11.899 | 11.843 | 11.785 | 11.945 | 11.698 |
-| stage1_db2 | 12.67 | 12.606 | 12.546 | 12.721 | 12.445 |
-| stage1_db3 | 13.412 | 13.341 | 13.28 | 13.468 | 13.164 |
-| stage2_db0 | -2.1431 | -2.0685 | -2.1263 | -2.1373 | -2.1101 |
-| stage2_db1 | 0.89709 | 0.94892 | 0.86831 | 0.92039 | 0.85345 |
-| buffer_db | -0.10217 | -0.11074 | -0.11885 | -0.10033 | -0.12139 |
-| hp0_hz | 28906 | 19808 | 22842 | 37592 | 36186 |
-| hp1_hz | 40846 | 27998 | 32057 | 53216 | 50531 |
-| pole1_hz | 1.8467e+08 | 1.646e+08 | 1.5822e+08 | 2.1969e+08 | 2.3512e+08 |
-| pole2_hz | 1.8467e+08 | 1.646e+08 | 1.5822e+08 | 2.1969e+08 | 2.3512e+08 |
-| hd3_dbc | -62.964 | -64.017 | -59.083 | -61.148 | -56.706 |
-| hd3_amplitude | 0.24881 | 0.24871 | 0.2487 | 0.24854 | 0.2484 |
+| ladder_db0 | -0.00014595 | -0.00037725 | -0.00014877 | -0.00011797 | -9.175e-05 |
+| ladder_db1 | -6.0236 | -6.0251 | -6.0246 | -6.0228 | -6.0228 |
+| ladder_db2 | -12.046 | -12.048 | -12.047 | -12.044 | -12.044 |
+| ladder_db3 | -18.066 | -18.068 | -18.067 | -18.065 | -18.065 |
+| stage1_db0 | 11.139 | 11.089 | 11.034 | 11.181 | 10.961 |
+| stage1_db1 | 11.898 | 11.842 | 11.784 | 11.945 | 11.697 |
+| stage1_db2 | 12.669 | 12.605 | 12.545 | 12.721 | 12.444 |
+| stage1_db3 | 13.411 | 13.339 | 13.278 | 13.467 | 13.163 |
+| stage2_db0 | -2.1434 | -2.069 | -2.1271 | -2.1374 | -2.1114 |
+| stage2_db1 | 0.89714 | 0.9492 | 0.86857 | 0.9203 | 0.8528 |
+| buffer_db | -0.1021 | -0.11062 | -0.11872 | -0.10029 | -0.12132 |
+| hp0_hz | 28906 | 19808 | 22842 | 37592 | 36187 |
+| hp1_hz | 40847 | 27998 | 32056 | 53217 | 50532 |
+| pole1_hz | 1.7396e+08 | 1.5842e+08 | 1.5233e+08 | 2.023e+08 | 2.0998e+08 |
+| pole2_hz | 1.7396e+08 | 1.5842e+08 | 1.5233e+08 | 2.023e+08 | 2.0998e+08 |
+| hd3_dbc | -63.012 | -64.046 | -59.111 | -61.195 | -56.758 |
+| hd3_amplitude | 0.24881 | 0.24871 | 0.2487 | 0.24853 | 0.2484 |
 | hd3_sign | -1 | -1 | -1 | -1 | -1 |
-| input_resistance | 1011.9 | 1113.7 | 1193.2 | 855.65 | 902.28 |
-| output_cm | 0.57946 | 0.40756 | 0.48407 | 0.67928 | 0.45948 |
-| supply_current | 0.0042903 | 0.003082 | 0.0044858 | 0.0044282 | 0.0061304 |
-| pole_scale_tap0_fine0 | 1.4796 | 1.4712 | 1.4926 | 1.4718 | 1.5218 |
-| pole_scale_tap0_fine1 | 1.4497 | 1.4419 | 1.4609 | 1.4428 | 1.4815 |
-| pole_scale_tap0_fine2 | 1.4253 | 1.4174 | 1.4338 | 1.4191 | 1.4463 |
-| pole_scale_tap0_fine3 | 1.4042 | 1.395 | 1.4117 | 1.398 | 1.4183 |
-| pole_scale_tap0_fine4 | 1.0436 | 1.0475 | 1.0489 | 1.0415 | 1.0678 |
-| pole_scale_tap0_fine5 | 1.0264 | 1.0291 | 1.0297 | 1.0251 | 1.0411 |
-| pole_scale_tap0_fine6 | 1.0122 | 1.0135 | 1.0135 | 1.0116 | 1.0183 |
+| input_resistance | 1011.8 | 1113.5 | 1193.1 | 855.58 | 902.23 |
+| output_cm | 0.57946 | 0.40756 | 0.48408 | 0.67928 | 0.45949 |
+| supply_current | 0.0042903 | 0.003082 | 0.0044857 | 0.0044282 | 0.0061303 |
+| pole_scale_tap0_fine0 | 1.5043 | 1.4965 | 1.5177 | 1.4955 | 1.5752 |
+| pole_scale_tap0_fine1 | 1.474 | 1.4675 | 1.4849 | 1.4675 | 1.5316 |
+| pole_scale_tap0_fine2 | 1.4491 | 1.441 | 1.4586 | 1.4442 | 1.4963 |
+| pole_scale_tap0_fine3 | 1.4287 | 1.4187 | 1.4367 | 1.4233 | 1.4673 |
+| pole_scale_tap0_fine4 | 1.0407 | 1.0477 | 1.0467 | 1.038 | 1.0631 |
+| pole_scale_tap0_fine5 | 1.0248 | 1.0297 | 1.0287 | 1.0237 | 1.0381 |
+| pole_scale_tap0_fine6 | 1.0115 | 1.0138 | 1.0133 | 1.011 | 1.017 |
 | pole_scale_tap0_fine7 | 1 | 1 | 1 | 1 | 1 |
-| pole_scale_tap1_fine0 | 1.1971 | 1.1957 | 1.2301 | 1.1646 | 1.2366 |
-| pole_scale_tap1_fine1 | 1.1555 | 1.1554 | 1.1886 | 1.1235 | 1.1891 |
-| pole_scale_tap1_fine2 | 1.1172 | 1.1181 | 1.1503 | 1.083 | 1.1453 |
-| pole_scale_tap1_fine3 | 1.0806 | 1.082 | 1.1153 | 1.046 | 1.1068 |
-| pole_scale_tap1_fine4 | 0.86734 | 0.86623 | 0.87999 | 0.8544 | 0.86918 |
-| pole_scale_tap1_fine5 | 0.84248 | 0.84073 | 0.85325 | 0.82916 | 0.83678 |
-| pole_scale_tap1_fine6 | 0.81786 | 0.81538 | 0.82911 | 0.80508 | 0.80659 |
-| pole_scale_tap1_fine7 | 0.79581 | 0.79248 | 0.80598 | 0.78238 | 0.78005 |
-| pole_scale_tap2_fine0 | 1.1024 | 1.0939 | 1.1386 | 1.0669 | 1.1352 |
-| pole_scale_tap2_fine1 | 1.0613 | 1.0537 | 1.0977 | 1.0238 | 1.0879 |
-| pole_scale_tap2_fine2 | 1.0205 | 1.0141 | 1.0581 | 0.9829 | 1.0443 |
-| pole_scale_tap2_fine3 | 0.98297 | 0.97676 | 1.0216 | 0.94483 | 1.0037 |
-| pole_scale_tap2_fine4 | 0.80986 | 0.80128 | 0.82236 | 0.79602 | 0.79937 |
-| pole_scale_tap2_fine5 | 0.7841 | 0.77468 | 0.79561 | 0.76977 | 0.76742 |
-| pole_scale_tap2_fine6 | 0.75934 | 0.74974 | 0.77069 | 0.74513 | 0.73831 |
-| pole_scale_tap2_fine7 | 0.73594 | 0.72538 | 0.7474 | 0.7214 | 0.71139 |
-| pole_scale_tap3_fine0 | 1.0719 | 1.0728 | 1.1029 | 1.0413 | 1.1022 |
-| pole_scale_tap3_fine1 | 1.0316 | 1.0334 | 1.0622 | 1.0011 | 1.0557 |
-| pole_scale_tap3_fine2 | 0.99354 | 0.9962 | 1.0244 | 0.96125 | 1.012 |
-| pole_scale_tap3_fine3 | 0.95723 | 0.96015 | 0.98942 | 0.9242 | 0.97257 |
-| pole_scale_tap3_fine4 | 0.79246 | 0.78786 | 0.79899 | 0.78181 | 0.77373 |
-| pole_scale_tap3_fine5 | 0.76742 | 0.76271 | 0.77406 | 0.75717 | 0.74387 |
-| pole_scale_tap3_fine6 | 0.7439 | 0.7386 | 0.75001 | 0.73308 | 0.71561 |
-| pole_scale_tap3_fine7 | 0.72141 | 0.71594 | 0.72787 | 0.71076 | 0.69037 |
+| pole_scale_tap1_fine0 | 1.21 | 1.2057 | 1.2474 | 1.1771 | 1.2708 |
+| pole_scale_tap1_fine1 | 1.1683 | 1.1655 | 1.2056 | 1.1359 | 1.2206 |
+| pole_scale_tap1_fine2 | 1.1296 | 1.1254 | 1.1658 | 1.0966 | 1.1753 |
+| pole_scale_tap1_fine3 | 1.0922 | 1.0886 | 1.1297 | 1.0593 | 1.133 |
+| pole_scale_tap1_fine4 | 0.86774 | 0.86241 | 0.87915 | 0.85768 | 0.87346 |
+| pole_scale_tap1_fine5 | 0.84409 | 0.8367 | 0.85374 | 0.83401 | 0.84275 |
+| pole_scale_tap1_fine6 | 0.82062 | 0.81204 | 0.82936 | 0.81197 | 0.81481 |
+| pole_scale_tap1_fine7 | 0.79945 | 0.78901 | 0.80751 | 0.79042 | 0.78993 |
+| pole_scale_tap2_fine0 | 1.1222 | 1.1108 | 1.1652 | 1.0845 | 1.1789 |
+| pole_scale_tap2_fine1 | 1.0787 | 1.0672 | 1.1214 | 1.0413 | 1.1271 |
+| pole_scale_tap2_fine2 | 1.0372 | 1.0256 | 1.0808 | 1.0001 | 1.0794 |
+| pole_scale_tap2_fine3 | 0.99899 | 0.98631 | 1.0417 | 0.96189 | 1.0363 |
+| pole_scale_tap2_fine4 | 0.81602 | 0.80198 | 0.82817 | 0.80443 | 0.81497 |
+| pole_scale_tap2_fine5 | 0.79128 | 0.77583 | 0.80197 | 0.78007 | 0.78492 |
+| pole_scale_tap2_fine6 | 0.76703 | 0.75 | 0.77695 | 0.75649 | 0.75638 |
+| pole_scale_tap2_fine7 | 0.74454 | 0.72602 | 0.75379 | 0.73422 | 0.73094 |
+| pole_scale_tap3_fine0 | 1.1377 | 1.1511 | 1.1819 | 1.0998 | 1.2103 |
+| pole_scale_tap3_fine1 | 1.0921 | 1.1054 | 1.1357 | 1.055 | 1.1542 |
+| pole_scale_tap3_fine2 | 1.0491 | 1.0603 | 1.0918 | 1.0126 | 1.1028 |
+| pole_scale_tap3_fine3 | 1.0089 | 1.0185 | 1.0508 | 0.97278 | 1.0557 |
+| pole_scale_tap3_fine4 | 0.82024 | 0.81869 | 0.83069 | 0.80993 | 0.8212 |
+| pole_scale_tap3_fine5 | 0.79493 | 0.79101 | 0.80365 | 0.78478 | 0.7895 |
+| pole_scale_tap3_fine6 | 0.76992 | 0.7645 | 0.77779 | 0.76084 | 0.76 |
+| pole_scale_tap3_fine7 | 0.74699 | 0.73991 | 0.75397 | 0.73796 | 0.73375 |
 <!-- parameters: end -->
 
 doc/tgc.md holds a record of one receive line of time-gain compensation on the model, written by `make tgc`.
@@ -363,9 +363,9 @@ In the macro the signal runs west to east, with p above and n below the axis. Th
 
 ## Known limitations
 
-- The lowest -3 dB frequency over the codes is 74 MHz (code 7, ss_hot), with the ladder, stage 2 and the buffer still as schematics with estimated wire loads. Their layouts will lower it.
+- The lowest -3 dB frequency over the codes is 73.9 MHz (code 15, ss_hot) with the signal path extracted. The bias, the test mode and the offset loop are still schematics with estimated wire loads, and the loop's sense and injection wiring and the test-mode output switches will lower it when they are drawn.
 - The test-mode error reaches 0.19 dB at ff, 125 C, 1.98 V with low resistors and a 1.0 V input common mode, because the test common mode of 18/28 of vdd is 1.27 V there. This is recorded in doc/crossings.md, from a run with the offset loop in the circuit.
-- The open offset reaches 2.09 mV sigma at ff, 125 C and 1.98 V with low resistors and 2.02 mV with high resistors (doc/crossings.md, 30 samples), above the stretch aim of 2 mV, and 1.70 mV at tt. With 100 samples it is 1.48 mV at tt and 1.69 mV at the crossing with high resistors (signoff sim). The loop's own devices add about 0.06 mV to it.
+- The open offset is 1.54 mV sigma at tt and reaches 1.78 mV at ff, 125 C and 1.98 V with low resistors (doc/crossings.md, 30 samples), under the stretch aim of 2 mV. On schematics with stage 1 alone extracted the same crossing gave 2.09 mV, and 100 samples at its high-resistor twin gave 1.69 mV (signoff sim), so the margin to 2 mV is within the spread of 30 samples. The loop's own devices add about 0.06 mV to it.
 - The offset aim of 1 mV for the open amplifier is not reached. The stretch row of 2 mV is met, and with the loop on the output offset is about 0.5 mV sigma at every code.
 - The window detector's threshold follows the bias current times a resistance, like the amplifier's own clipping level, and runs from 0.32 V at ss_cold to 0.60 V at ss_hot_low. Signals near full scale at ss_cold come within 0.07 V of it, and a signal 28% above full scale there freezes the loop, which then holds its correction.
 - The loop corner falls with a large correction, to about 11 kHz at ss_cold with the full range in use.
