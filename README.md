@@ -143,7 +143,7 @@ make          # builds the register and the drawn blocks, then runs the whole ch
 make check    # runs the tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Debian packages it uses and then calls `make check`. The whole of `.ci/run` takes about 21 minutes on 8 cores and about 110 minutes of CPU time, most of it in `signoff run signoff/gainstep.toml`, where the planted fault tap1_crossed (about 8 minutes of its chain bench) sets the end of the run. While you design, `signoff sim signoff/gainstep.toml BENCH --corner tt` runs one bench at one corner.
+`.ci/run` installs the Debian packages it uses and then calls `make check`. The whole of `.ci/run` takes about 14 minutes on 8 cores and about 82 minutes of CPU time, most of it in the rows of `signoff run signoff/gainstep.toml`, where the benches of HD3 over the codes and of the chain take the most. While you design, `signoff sim signoff/gainstep.toml BENCH --corner tt` runs one bench at one corner.
 
 Other targets:
 
