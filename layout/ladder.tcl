@@ -211,13 +211,7 @@ reach vss $vss_x -$rail_high -$rail_low
 set array_y 0
 box values [u $array_x] [u $array_y] [u $array_x] [u $array_y]
 getcell array 90 child 0 0
-set upper_ends {}
-set lower_ends {}
-foreach rect [dict get $geometry array ends] {
-    if {[lindex $rect 1] > 0} {lappend upper_ends $rect} else {lappend lower_ends $rect}
-}
-set upper_ends [lsort -real -index 0 $upper_ends]
-set lower_ends [lsort -real -index 0 $lower_ends]
+lassign [array_ends] upper_ends lower_ends
 
 # Unit heights and end positions of every net on each bank
 set unit_y {}

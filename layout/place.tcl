@@ -268,18 +268,22 @@ proc bank {xs_by_net lane_of first_y step pad_y} {
     }
 }
 
+# Contacts at the upper and the lower ends of the Ru array's units, each list
+# in placement order
+proc array_ends {} {
+    set upper_ends {}
+    set lower_ends {}
+    foreach rect [dict get $::geometry array ends] {
+        if {[lindex $rect 1] > 0} {lappend upper_ends $rect} else {lappend lower_ends $rect}
+    }
+    return [list [lsort -real -index 0 $upper_ends] [lsort -real -index 0 $lower_ends]]
+}
+
 # Place the Ru array above y between its two banks of tracks, tie its guard ring
 # to ground, and return the top of the upper bank
 proc resistor_array {y {lower_nets {}}} {
     global array geometry spines track_pitch
-    # Unit ends, upper and lower, each in placement order
-    set upper_ends {}
-    set lower_ends {}
-    foreach rect [dict get $geometry array ends] {
-        if {[lindex $rect 1] > 0} {lappend upper_ends $rect} else {lappend lower_ends $rect}
-    }
-    set upper_ends [lsort -real -index 0 $upper_ends]
-    set lower_ends [lsort -real -index 0 $lower_ends]
+    lassign [array_ends] upper_ends lower_ends
     lassign [lindex $upper_ends 0] x1 upper_pad x2 y2
     set upper_pad [expr {($upper_pad + $y2) / 2.0}]
     lassign [lindex $lower_ends 0] x1 lower_pad x2 y2
@@ -365,6 +369,75 @@ proc deep_nwell {left bottom right top} {
         paint_box nsubdiff $x1 $y1 $x2 $y2
         paint_box locali $x1 $y1 $x2 $y2
         paint_box nsubdiffcont [expr {min($x1 + 0.3, $x2)}] [expr {min($y1 + 0.3, $y2)}] [expr {max($x2 - 0.3, $x1)}] [expr {max($y2 - 0.3, $y1)}]
+    }
+}
+
+# Rows of two devices in columns either side of the axis, their order crossed
+# from row to row, starting at y; return the top of the last row
+proc crossed_rows {y column devices count bands} {
+    lassign $devices first second
+    foreach order [lrepeat $count [list $first $second] [list $second $first]] {
+        set y [row $y [list [lindex $order 0] -$column [lindex $order 1] $column] $bands]
+    }
+    return $y
+}
+
+# Input pair of a stage in rows A B B A above y, each side in its own p-well
+# island, with the deep n-well tied to vdd on both sides below the first row.
+# The row edges are kept for pair_wells.
+proc pair_rows {y} {
+    global well_gap island_half island_bottom island_top row1_top row2_bottom row3_top row4_bottom
+    set island_bottom [expr {$y + 3.0 + 2.4}]
+    set y $island_bottom
+    set y [row $y {pair_p 0} {out_p src_p}]
+    set row1_top $y
+    set y [expr {$y + $well_gap}]
+    set row2_bottom $y
+    set y [row $y {pair_n 0} {out_n src_n}]
+    set y [row $y {pair_n 0} {out_n src_n}]
+    set row3_top $y
+    set y [expr {$y + $well_gap}]
+    set row4_bottom $y
+    set y [row $y {pair_p 0} {out_p src_p}]
+    set island_top $y
+
+    set tie_y [expr {$island_bottom - 0.5}]
+    foreach side {-1 1} {
+        set tx [expr {$side * ($island_half + 1.0)}]
+        mcon $tx $tie_y
+        via1 $tx $tie_y 0.26 0.26
+        connect vdd $tx [expr {$tie_y - 0.2}] $tx [expr {$tie_y + 0.2}] $side
+    }
+    return $y
+}
+
+# Deep n-well under the pair rows, with both islands cut out of its n-well as
+# interleaved combs
+proc pair_wells {} {
+    global well_gap island_half island_bottom island_top row1_top row2_bottom row3_top row4_bottom pair_width
+    set pair_half [expr {$pair_width / 2.0}]
+    set island_left [expr {-$island_half}]
+    set island_right $island_half
+    deep_nwell $island_left $island_bottom $island_right $island_top
+    set spine_left [expr {-$pair_half - $well_gap}]
+    paint_box pwell $island_left $island_bottom $spine_left $island_top
+    paint_box pwell $spine_left $island_bottom $pair_half $row1_top
+    paint_box pwell $spine_left $row4_bottom $pair_half $island_top
+    paint_box pwell [expr {-$spine_left}] $island_bottom $island_right $island_top
+    paint_box pwell -$pair_half $row2_bottom [expr {-$spine_left}] $row3_top
+}
+
+# Join the gate bars of each switch at join_x and run them out to the west edge
+proc switch_gate_bars {join_x edge} {
+    set gate_spans [dict create]
+    foreach {gate g1 g2} $::gate_lines {
+        dict lappend gate_spans $gate $g1 $g2
+    }
+    dict for {gate span} $gate_spans {
+        set top [tcl::mathfunc::max {*}$span]
+        set bottom [tcl::mathfunc::min {*}$span]
+        paint_box metal1 $join_x $bottom [expr {$join_x + 0.4}] $top
+        lappend ::port_boxes $gate metal1 [list -$edge [expr {$top - 0.29}] [expr {-$edge + 0.5}] $top]
     }
 }
 

@@ -150,35 +150,10 @@ foreach x [dict keys [dict get $spines vss]] {
 # Tail transistors, two columns crossed row by row
 set y [expr {$rail + 1.5}]
 set column [expr {$tail_width / 2.0 + $column_gap / 2.0}]
-set tail_bands {src_p src_n tail_p tail_n vss}
-foreach order [lrepeat 4 {tail_p tail_n} {tail_n tail_p}] {
-    set y [row $y [list [lindex $order 0] -$column [lindex $order 1] $column] $tail_bands]
-}
+set y [crossed_rows $y $column {tail_p tail_n} 4 {src_p src_n tail_p tail_n vss}]
 
 # Input pair, rows A B B A, each device in its own p-well island in one deep n-well
-set island_bottom [expr {$y + 3.0 + 2.4}]
-set y $island_bottom
-set y [row $y {pair_p 0} {out_p src_p}]
-set row1_top $y
-set y [expr {$y + $well_gap}]
-set row2_bottom $y
-set y [row $y {pair_n 0} {out_n src_n}]
-set y [row $y {pair_n 0} {out_n src_n}]
-set row3_top $y
-set y [expr {$y + $well_gap}]
-set row4_bottom $y
-set y [row $y {pair_p 0} {out_p src_p}]
-set island_top $y
-set pair_half [expr {$pair_width / 2.0}]
-
-# Deep n-well ties on both sides, below the first row
-set tie_y [expr {$island_bottom - 0.5}]
-foreach side {-1 1} {
-    set tx [expr {$side * ($island_half + 1.0)}]
-    mcon $tx $tie_y
-    via1 $tx $tie_y 0.26 0.26
-    connect vdd $tx [expr {$tie_y - 0.2}] $tx [expr {$tie_y + 0.2}] $side
-}
+set y [pair_rows $y]
 
 # Degeneration switches stacked on the axis, fine1_0 nearest the array
 set y [expr {$island_top + 2.4 + 2.0}]
@@ -191,16 +166,8 @@ foreach device {switch_2 switch_1 switch_0} k {2 1 0} {
     set y [row $y [list $device 0] $bands]
 }
 
-# Gate bars of each switch joined at the left and run out to the edge
-foreach {gate g1 g2} $gate_lines {
-    dict lappend gate_spans $gate $g1 $g2
-}
-dict for {gate span} $gate_spans {
-    set top [tcl::mathfunc::max {*}$span]
-    set bottom [tcl::mathfunc::min {*}$span]
-    paint_box metal1 $join_x $bottom [expr {$join_x + 0.4}] $top
-    lappend port_boxes $gate metal1 [list -$edge [expr {$top - 0.29}] [expr {-$edge + 0.5}] $top]
-}
+# Gate bars of the switches joined at the left and run out to the edge
+switch_gate_bars $join_x $edge
 
 # Resistor array between its two banks of tracks
 set y [resistor_array $y {f0_p f0_n f1_p f1_n f2_p f2_n}]
@@ -209,9 +176,7 @@ set y [resistor_array $y {f0_p f0_n f1_p f1_n f2_p f2_n}]
 set y [expr {$y + 3.0}]
 set bleed_bottom $y
 set column [expr {$bleed_width / 2.0 + $column_gap / 2.0}]
-foreach order {{bleed_p bleed_n} {bleed_n bleed_p}} {
-    set y [row $y [list [lindex $order 0] -$column [lindex $order 1] $column] {out_p out_n vdd}]
-}
+set y [crossed_rows $y $column {bleed_p bleed_n} 1 {out_p out_n vdd}]
 set bleed_top $y
 
 # Supply rail
@@ -226,15 +191,7 @@ set cell_top [expr {$y + $rail}]
 flatten_block stage1
 
 # Deep n-well and its tap ring, with both islands cut out of its n-well
-set island_left [expr {-$island_half}]
-set island_right $island_half
-deep_nwell $island_left $island_bottom $island_right $island_top
-set spine_left [expr {-$pair_half - $well_gap}]
-paint_box pwell $island_left $island_bottom $spine_left $island_top
-paint_box pwell $spine_left $island_bottom $pair_half $row1_top
-paint_box pwell $spine_left $row4_bottom $pair_half $island_top
-paint_box pwell [expr {-$spine_left}] $island_bottom $island_right $island_top
-paint_box pwell -$pair_half $row2_bottom [expr {-$spine_left}] $row3_top
+pair_wells
 
 # One n-well over both bleed columns
 set bleed_half [expr {$bleed_width + $column_gap / 2.0}]
