@@ -20,7 +20,7 @@ An output offset loop integrates the output difference and injects a correcting 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Each corner in the Where column is the one that the run's own table gives. The ladder, stage 1, stage 2 and the buffer are simulated from their extracted layouts (capacitance only), and the bias, the test mode and the offset loop from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
+Every figure below comes from `signoff run signoff/gainstep.toml` on this revision, in normal mode (oc_en high, pd low) and at a 1.1 V input common mode unless a row says otherwise, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, high resistors and capacitors), ss_hot (125 C, 1.62 V, high), ff_cold (-40 C, 1.98 V, low) and ss_hot_low (ss, 125 C, 1.62 V, low resistors and capacitors). The last is the project's own corner, kept because the first circuit missed HD3 there. Each corner in the Where column is the one that the run's own table gives. The ladder, stage 1, stage 2 and the buffer are simulated from their extracted layouts (capacitance only), and the bias, the test mode and the offset loop from their schematics with estimated wire loads. Gains are referred to V(in_p) - V(in_n) at the pins. The 50 ohm source against the ladder input of 0.5 kohm a side costs the system about 0.8 dB ahead of the pins, which is not included. The model row compares the Verilog-A model with those transistors at each corner, the register rows come from Icarus and ngspice, and the flow rows from the routed register timed at the slow and fast libraries of sky130_fd_sc_hd.
 
 | Row | Limit | Worst over corners | Where |
 |---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below comes from `signoff run signoff/gainstep.toml` on this revisi
 | Routing, DRC and antenna violations of the routed register | 0 | 0 | |
 | Worst setup and hold slack of the register, 80 MHz, slow and fast libraries, 5% derate | at least 0 ns | 5.208 and 0.157 ns | slow, fast |
 
-The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 and 1.98 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision (the ladder, both stages and the buffer extracted), also runs the project's rows hd3_codes, bw_codes, peaking_codes, the power-down rows and pd_hold. HD3 over the codes is -53.7 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.6 MHz (ff, 125 C, 1.62 V, high resistors), the power-down current 0.89 uA at most (ff, 125 C, 1.98 V, high resistors) and pd_hold 17.3 us at most (ff, 125 C, 1.62 V, high resistors). One row is missed, and it is no gate. The supply power of 12.5 mW at ff, 125 C, 1.98 V with low resistors is judged there against the 12 mW that the specification states at 1.8 V, and the same corner at 1.8 V gives 11.1 mW (signoff sim of the power bench with the supply moved, on the circuit before the signal path was drawn). The stretch row of the open offset is met at every crossing, 1.78 mV sigma over its 30 samples at worst (ff, 125 C, 1.98 V, low resistors). The previous run, on schematics with stage 1 extracted, gave 2.09 mV there. No device of the stages changed in between, so the drop is most likely a new draw of the fixed-seed samples over the extracted netlists, and no run has checked that. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
+The corner crossings that the four corners do not reach (slow and cold, fast and hot at 1.62 and 1.98 V, and passives against transistors, at 1.0, 1.1 and 1.2 V of input common mode) are run outside CI by `make crossings`, and doc/crossings.md holds its table. Its last run, on the circuit of this revision (the ladder, both stages and the buffer extracted), also runs the project's rows hd3_codes, bw_codes, peaking_codes, the power-down rows and pd_hold. HD3 over the codes is -53.7 dBc at worst (ff, 125 C, 1.62 V, low resistors, 1.0 V), the lowest bandwidth over the codes 69.6 MHz (ff, 125 C, 1.62 V, high resistors), the power-down current 0.89 uA at most (ff, 125 C, 1.98 V, high resistors) and pd_hold 17.3 us at most (ff, 125 C, 1.62 V, high resistors). The bandwidth and peaking over the codes are taken at a 1.1 V input common mode alone, there as in the sign-off run. One row is missed, and it is no gate. The supply power of 12.5 mW at ff, 125 C, 1.98 V with low resistors is judged there against the 12 mW that the specification states at 1.8 V, and the same corner at 1.8 V gives 11.1 mW (signoff sim of the power bench with the supply moved, on the circuit before the signal path was drawn). The stretch row of the open offset is met at every crossing, 1.78 mV sigma over its 30 samples at worst (ff, 125 C, 1.98 V, low resistors). The previous run, on schematics with stage 1 extracted, gave 2.09 mV there. No device of the stages changed in between, so the drop is most likely a new draw of the fixed-seed samples over the extracted netlists, and no run has checked that. The design review and the repairs that followed it are in doc/design_review.rst, and each design failure met has a note in doc/notes.
 
 doc/datasheet.md is the user guide of the IP, with the results at every corner as min, typical and max, the curves, the production test procedure and the behavioural model. signoff/pending lists every item that is not met, and CI prints that list.
 
